@@ -1,0 +1,98 @@
+# lipdualsupplysram
+
+lipdualsupplysram is a 256-bit (16 words of 16 bits) single-port SRAM hard macro on IHP SG13G2, built from sg13_lv devices. It runs from a variable supply Va (0.8 V to Vmax) and a fixed supply Vmax (1.08 V to 1.32 V). Bitlines and periphery stay at Va. On a read every column's cell supply is switched to Vmax before the word line rises (read assist), and on a write the word line is level-shifted to Vmax while the cell supply stays at Va (write assist). Cell n-wells sit at Vmax. The test pin TM_NOASSIST turns both assists off, so that a tester can bin dies by their first-fail Va with and without assist. A March C- BIST controller in SystemVerilog drives the transistor macro in co-simulation.
+
+## Block diagram
+
+```
+            CLK CE WE A[3:0] TM_NOASSIST            D[15:0]        Q[15:0]
+                     |                                 |              ^
+              +------v------+  RDA/RDAB        +-------v--------------+----+
+              |  lds_ctrl   |--> lds_supsel -->| 16 x lds_column           |
+              | registers,  |  GMAXC, GVAC    |  lds_railsw (VMC)         |
+              | phases,     |  PRE_B WDE SAE  |  16 x lds_bitcell         |
+              | replica     |---------------->|  lds_prewr                |
+              +--+---+---+--+                 |  lds_sense                |
+            A_reg| ROWEN | WLENB              +---------+-----------------+
+              +--v---v---+ WLB[15:0] +------------------v+
+              | lds_rowdec|--------->| 16 x lds_wldrv    |--WL[15:0]--> columns
+              +-----------+          +---------^---------+
+                                               | VWL
+                     WBA/WBAB --> lds_supsel --> 2 x lds_railsw
+   lds_vadet (on VMAX) holds the selectors on VA and the word lines low until Va is present
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and from one run: the
+`signoff run` of `bash .ci/run` on a clean clone of commit f074a57, which took 2 h 0 min of wall
+time on eight cores (ngspice, IHP SG13G2 corners tt, ss_cold, ff_hot, sf_cold, fs_hot). "Worst" is the
+worst over every corner and condition that the row names; a sampled row gives the worst of
+30 mismatch samples at each of the five corners.
+
+| Row | What | Limit | Worst figure | Status |
+|---|---|---|---|---|
+| march_typ | bit errors over March C-, tt, Va 0.8 V, Vmax 1.2 V | 0 | 0 | met |
+| march | bit errors over March C-, Va 0.8 V, Vmax 1.08 V | 0 | 0 at all five corners | met |
+| march_0v7 | bit errors over March C-, Va 0.7 V, Vmax 1.08 V (stretch) | 0 | 632 at ss_cold; 0 at tt, ff_hot, sf_cold and fs_hot | not met at ss_cold (stretch, gates nothing), listed |
+| energy | energy per access over March C-, tt, Va 0.8 V, Vmax 1.2 V | 2 pJ | 1.67 pJ | met |
+| access_1v08 | clock to valid Q, Va = Vmax = 1.08 V | 4 ns | 4.59 ns (ss_cold) | not met, pending |
+| access_0v8 | clock to valid Q, Va 0.8 V, Vmax 1.08 V | 20 ns | 11.10 ns (ss_cold) | met |
+| sense_split | bitline split at SAE, Va 0.8 V | at least 20 mV | 765 mV (ss_cold) | met |
+| sense_offset | sense amplifier offset, 30 samples a corner | 130 mV | 15.7 mV (ss_cold); sigma 5.7 to 5.9 mV | met |
+| read_snm | assisted read SNM, 30 samples a corner | at least 120 mV | 189 mV (ff_hot) | met |
+| write_margin | Vmax minus the flipping word-line level, 30 samples a corner | at least 100 mV | 415 mV (ss_cold) | met |
+| hold_leakage | hold leakage a bit, ff_hot, 1.32 V | 3 nA | 5.73 nA (cells 2.12 nA a bit, periphery 923 nA) | not met, pending |
+| powerup | highest word line over a Vmax-then-Va ramp | 100 mV | 59 mV (tt); no figure at ss_cold and sf_cold, where ngspice stops | not met, pending |
+
+Rows of the project's own (design review cases), same run:
+
+| Row | What | Limit | Worst figure | Status |
+|---|---|---|---|---|
+| read_errors | wrong Q bits in the read bench (both data, farthest row and column, consecutive opposite reads), Va 0.8 V and 1.08 V | 0 | 0 | met |
+| read_hold | Q changed by a later write or idle cycle | 0 | 0 | met |
+| write_back_to_back | opposite writes to adjacent rows, read back | 0 | 0 | met |
+| written_bitline | written bitline when the word line rises 10% | 50 mV | 5.1 mV (ff_hot, 1.08 V) | met |
+| assist_settled | cell or word-line supply off its target as the word line crosses 5% | 30 mV | 18.0 mV (ff_hot, Vmax 1.08 V) | met |
+| interlock_lead | rail settled within 30 mV ahead of the word line | at least 0 ns | 0.33 ns (ff_hot, Vmax 1.32 V) | met |
+| noassist_read | wrong Q bits with TM_NOASSIST at Va 0.9 V and 1.08 V | 0 | 0 at all five corners | met |
+| noassist_rails | rails off Va with TM_NOASSIST | 30 mV | 28.2 mV (fs_hot, Va 0.9 V) | met |
+| powerdown | highest word line with Va ramped down first | 100 mV | 68 mV (tt) | met |
+| standby_data | cells that lost data in the leakage run | 0 | 0 | met |
+
+CPU time of one whole-macro March run in that CI run (eight runs side by side on eight
+cores, one thread each, read once a minute): about 51 min (3030 s) at ss_cold, Va 0.8 V, and
+about 68 min (4040 s) at ss_cold, Va 0.7 V; 52 to 56 min at the other corners at Va 0.8 V,
+and 63 to 67 min at Va 0.7 V. The March bench's limit is 150 minutes.
+
+## Setting up
+
+The sign-off command `signoff` is a tool that the project needs, with ngspice 45, Verilator 5, Icarus Verilog, Tcl and the IHP SG13G2 kit under `PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
+
+On a fresh machine, these two commands run the main job and pass the tests:
+
+```
+make sim-typ
+make test
+```
+
+`make sim-typ` runs the whole macro through March C- at the typical corner. `make test` builds the BIST co-simulation library and runs the project's own tests. `bash .ci/run` does what CI does: it builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+
+| Target | What it does |
+|---|---|
+| sim-typ | whole macro through March C- at tt, Va 0.8 V, Vmax 1.2 V |
+| corners | every transistor bench at every corner of its rows, without mismatch |
+| margins | read SNM and write margin at ff_hot and ss_cold, sense offset at ss_cold, 300 samples each |
+| bist | the co-simulation library of the March C- controller (Verilator, through ngspice's vlnggen) |
+| test | the BIST testbench, the co-simulation smoke decks and the measurement-code tests |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block; lds_column and lds_macro are the levels above |
+| benches/ | ngspice testbenches, their presets and the SNM post script |
+| rtl/ | the March C- controller and its co-simulation wrapper |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | the project's own tests; tests/cases holds their inputs |
+| doc/ | the design review and the design failures |

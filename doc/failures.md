@@ -1,0 +1,69 @@
+# Design failures
+
+Each entry gives what failed, its cause and its fix, in the order met. Figures name the run that showed them.
+
+## Input hold at the read bench
+The read bench changed A and D 0.5 ns after the rising clock, and at tt, Va 0.8 V the address register captured the new address, so every access went to the wrong row (hand run of the read deck, tt, Va 0.8 V, Vmax 1.08 V). The clock reaches the register gates through the bench buffer and two inverters, about 0.55 ns, so a change at 0.5 ns raced the closing master. The datasheet hold time is now 1 ns and the read bench changes its inputs at that time. The March controller launches on the falling clock and has half a period of hold.
+
+## Interlock ahead of the rail
+In the first control block the replica rail was started from the access phase, two stages ahead of the read and write selects, and on the first read after a write the selects waited a further three stages for the decode of the slave registers. The replica tripped 0.6 ns before the column rail had started to move (hand run, tt, Va 0.8 V, Vmax 1.08 V). The replica is now started from a copy of the select gate, and RD and WR are decoded from the register masters ahead of their own slave latches, so that they are ready with the access phase.
+
+## Word line after the falling clock at Va 1.08 V
+With the word-line enable taken through the row decoder and the word-line level shifter, CLK to word line was 22 gate stages, and at ss, -40 C, Va = Vmax = 1.08 V the word line rose after the 2.5 ns high time (hand run, 3.3 ns). The enable now acts at the word-line driver itself, as a NOR on VWL of the row select and a Vmax-domain enable, and the rows are selected by the access phase ahead of it. The access phase takes the master of the CE register, which removes the clock-to-output delay of the slave.
+
+## Level shifters that did not flip at Va 0.8 V, Vmax 1.32 V
+At ss, -40 C, Va 0.8 V, Vmax 1.32 V the supply selectors' level shifters (0.45 um pull-downs against 0.15/0.25 um loads) never flipped, so neither rail moved and no word line rose (hand run). A 1 um pull-down against a 0.3 um load was still too close to flip. The loads are now a cross-coupled PMOS in series with a PMOS on the arm's own input, which is only slightly on while its pull-down fights it.
+
+## Word-line supply dragged down by the deselected rows
+With the enable PMOS on VWL and the select PMOS at the word line, the enable turned on sixteen floating internal nodes at once and VWL fell from 1.08 V to 0.79 V before the word line rose (hand run, ss, -40 C, Va 1.08 V). The select PMOS now sits on VWL, so a deselected row connects nothing to it.
+
+## Bitcell leakage above its share
+The bitcell alone leaks 2.13 nA at ff, 105 C, 1.32 V (cellleak bench), against a share of 1.5 nA that the first leakage budget gave it. Its floor is the two NMOS that are always off (0.87 nA each at their least-leaking width of 0.20 um); longer NMOS leak more in this kit. The periphery's budget is therefore about 0.9 nA a bit.
+
+## Largest-square search on near-coincident curves
+In a conventional read at 1.32 V the two transfer curves crossed five times and the first square search stopped with an error. It now takes the lobes next to the two outer stable points, and a test case with five crossings covers it.
+
+## March data constant within an element
+With solid data backgrounds and the complement of the expected word on reads, D stayed constant through each March element, so the hold of the input registers was never exercised. Words now hold alternating column stripes (5555 and aaaa by address), and reads drive all zeros or all ones, so D changes on every access and every read senses both data.
+
+## Error counts from a vector that was not zero
+The first read bench reported 6 read errors, 9 hold errors and 13 back-to-back errors at tt, although every Q bit was right (hand run with Q written out). Its counters were made with `vector(8)`, which in ngspice holds 0 to 7, not zeros. They now start from `0*vector(8)`.
+
+## Sense amplifier starved by its enable driver
+SAE loads each sense amplifier with about 15 fF, 240 fF for the row. With the first driver (4.8/2.4 um) SAE took 2 ns to rise at ss, -40 C, Va 0.8 V, and Q stuck at 0.48 V (sense amplifier timing deck). Precharge could also start while the isolation pair was still open and took the split away. SAE now has a three-stage driver ending in 30/8 um, and the access window is held while SAE is on its way from its first stage to the columns.
+
+## Access window re-opened at the end of SAE
+The first hold for SAE took the window open whenever RD was set and SAE was low, so when the SAE pulse ended the window opened again in the low phase, and precharge, RDA and the replica started a second access before the next clock (hand run, ss, -40 C, Va 0.8 V). The hold now applies only while the first stage of SAE is high and the driven SAE is still low.
+
+## Word-line supply decoupling that leaked
+VWL was first decoupled with an NMOS gate of 1 um2 in every word-line driver. At ff, 105 C, 1.32 V each gate leaked 5.5 nA, 88 nA for the sixteen (block leakage run). MIM capacitors of 3 x 3 um carry the decoupling now.
+
+## Written bitline high when the word line rose
+At tt and ss, -40 C with Vmax 1.32 V the word line rose while the written bitline was still at 0.33 V and 0.64 V (read bench, written_bl_mv), because the Vmax-domain path to the word line speeds up with Vmax and the Va-domain write drive does not. A replica bitline, precharged with the columns and pulled down by a copy of their write stack, now gates the row enable on a write. In its first form it held back the replica rail instead, which put the two delays in series: at Va = Vmax = 1.08 V and at ss, -40 C, Va 0.8 V no word line rose within the high time and the write was lost (hand runs of the read deck). The access window's gate (a NAND3 of 0.3 um PMOS) and the write-enable gate were also too weak for their loads at ss, -40 C, 0.8 V, and now have four times the width.
+
+## Va-present detector outside its window
+The first detector (a ratioed inverter on Vmax, pull-down four times the pull-up) released at 0.24 V to 0.47 V over the corners, and the logic, released at 0.4 V, left the power-up run with a time step too small. The detector is now a balanced inverter, whose trip follows about 0.42 Vmax: it releases at 0.40 V to 0.60 V and asserts at 0.37 V to 0.56 V over the five corners and Vmax of 1.08 V and 1.32 V (DC sweep of lds_vadet alone). The plan's window (assert below 0.45 V, release above 0.6 V) is not met at the fast-NMOS corners, where it asserts between 0.37 V and 0.45 V.
+
+## Read measurement faults found by its tests
+Two faults in the read bench's measurements were found by the stand-in decks of tests/measure. The search for SAE had no end, so a cycle in which SAE never rose took the split of the next cycle's SAE. The interlock lead took the rail's first entry into its 30 mV band after the clock rather than the last before the word line, which overstated the lead of a ringing rail and failed a rail that was already settled. Both are fixed and their cases pass.
+
+## Whole-macro March run stopped by the simulator
+The March bench stopped with "time step too small, cause unrecorded" part-way through the pattern: at tt, Va 0.8 V, Vmax 1.2 V after 575.9 ns with Gear integration, at ss, -40 C, Va 0.8 V after 47.5 ns with trapezoidal integration and KLU, at ss, -40 C, Va 0.7 V after 1.089 us (hand runs with a 1 ns largest step). The last accepted steps before the stop were 0.5 ns long while the write-assist selector and a word-line driver swung by 1 V, so the integrator had stepped across whole edges and then found no solution at any smaller step. A tighter relative tolerance (1e-4) ran through but took twice as long. The largest step is now 0.2 ns, which ran through the failing stretch and is faster than 1 ns (1.06 s against 1.17 s of CPU time a simulated ns at ss, -40 C, Va 0.8 V), because fewer steps are rejected. Removing the bench's behavioural probes changed nothing.
+
+## Power-up run stopped by the simulator
+With a 100 ns largest step the power-up run stopped with a time step too small during the Va ramp at tt, ss, -40 C, sf, -40 C and fs, 105 C, and the power-down run at ss, -40 C while its preset start settled (sign-off simulation of both benches). A 10 ns largest step runs both through at tt and the power-down run at ss, -40 C (hand runs). The power-up run at ss, -40 C still stops between Va 0.6 V and 0.78 V with Gear or trapezoidal integration, a 2 ns step, reltol 1e-4 or gmin 1e-11; its accepted points show no node beyond the rails and no fast edge. With ngspice's debug output the stop shows as a solution of NaN at the first Newton iteration of the next step, whatever its size, so a device evaluation returns NaN. The run goes through with the 16 columns taken out of the macro, but not with any one of their parts (cells, rail switch, precharge and write, sense amplifier) taken out, nor with every cell tilted to defined data (hand runs). With KLU as the linear solver the run at ss, -40 C goes through, and at sf, -40 C it then stops as Va passes 0.45 V, where the Va detector releases the logic. KLU with reltol 1e-4 runs it through at all five corners (hand runs: 83 mV at ss, -40 C and 68 mV at sf, -40 C, the other three as before), and the bench now uses both. Which device evaluation gave the NaN under the default solver is still not known.
+
+## March measurement window two cycles early
+The first full sign-off run of the March bench printed two assist misses at five of six corners with no bit error and every rail within 24 mV. The bench's CE buffer crosses half Va in the first picoseconds of the transient start, before the controller drives it, and the measurement took that crossing as the first access; its window of 160 cycles then began with the two cycles before the reset was released, where no word line rises, and ended two accesses early. The measurement now looks for the first CE rise after the reset is released, and a stand-in deck with such a glitch is among its tests (it gave 3 misses with the old code).
+
+## March at Va 0.7 V, ss, -40 C
+The CI run's March bench at ss, -40 C, Va 0.7 V, Vmax 1.08 V counted 632 bit errors of 1280 bit reads, with every assist rail within 6 mV of its target; the same pattern passes at Va 0.7 V at the other four corners and at Va 0.8 V at all five. The row is a stretch row of the specification. A hand run of the first 600 ns of the pattern at that corner, with waveforms, shows that the reads come too late. In the first read (address 0) the word line reaches half Va 10.5 ns after the rising clock, behind the replica interlock, and the bitline is fully discharged 6 ns later. SAE starts to rise about 4 ns after the falling clock and takes another 4.5 ns to reach Va, so Q is still at 0.35 V, half of Va, 1 ns before the next rising clock, and the controller reads it as unknown. The read takes about 24.5 ns against the 24 ns period. About half of the reads expect the value that Q already holds, which gives the 632 errors. The clock-to-word-line path and the path from the falling clock to SAE are the same two paths that set the access time at Va 1.08 V. The row stands on the pending list.
+
+## CI run over its time limit
+The CI run of the previous submission did not finish within its 7200 s. Signoff ran one job a core on the eight cores, so the eleven March runs (about 3030 s of CPU time each at Va 0.8 V and 4040 s at Va 0.7 V) went in two rounds, and the last three 0.7 V runs started only when the first 0.8 V runs ended (the CI run of f074a57 took 7186 s, of which 7080 s were these two rounds). Looser simulator settings gave little: at ss, -40 C, Va 0.8 V over the first 600 ns of the pattern, a 0.3 ns or 0.5 ns largest step, abstol 1e-10 with vntol 1e-5, or a truncation factor of 12 changed the Newton iterations by 2% or less, and reltol 3e-3 saved 8% but moved the assist gap by 2.6 mV, where the March run at ff, 105 C is 6 mV from its limit (hand runs). CI now starts signoff with at least eleven jobs, so that every March run starts at once and the run ends when the total work does, about 51,000 s of CPU time over eight cores.
+
+## Interlock lead under another integration method
+Trapezoidal integration in the read bench would save 24% of its CPU time, but at ff, 105 C, Va 0.8 V, Vmax 1.08 V it gives an interlock lead of -0.36 ns and a word-line supply 23 mV from its target, where Gear integration gives +0.52 ns and 18 mV (signoff sim of the read bench at ff_hot against the CI run of f074a57). The word-line supply dips as the word line draws its charge, and the measured lead depends on whether that dip leaves the 30 mV band. The read bench stays with Gear integration, the sign-off setting, and the margin of the word-line supply at the fast corner is thin.
+
+## Shorter clock high time at Va 1.08 V
+Because SAE follows the falling clock, the access time at Va = Vmax = 1.08 V is the clock's high time (3.3 ns) plus about 1.2 ns to valid Q, while the bitline split at SAE is 954 mV at ss, -40 C (read bench in the CI run of f074a57). A high time of 2.6 ns or 2.3 ns at that supply gives 3.57 ns and 3.27 ns of access at ff, 105 C with no error, but at ss, -40 C the read bench counts 32 and 40 wrong bits and finds no valid Q (hand runs of the read bench). There the word line rises 2.8 ns after the clock, so a shorter high phase leaves neither the write nor the read a word-line pulse. The high time stays at 3.3 ns, and the access row stays open until the clock-to-word-line path is shorter.
