@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the
 requirements and the plan. Each row below is a case that they worked through and
 showed to fail, with the fix that the design now carries and the test or run that
-covers it. Rows RD-11 to RD-13 come from a second reading of the plan. Project rows
+covers it. Rows DR-11 to DR-13 come from a second reading of the plan. Project rows
 are rows of ``signoff/lipdualsupplysram.toml`` that the project adds to the
 specification's own.
 
@@ -100,7 +100,7 @@ specification's own.
        3 sigma.
      - ``read_snm`` and ``write_margin`` at every corner; 300 samples at the worst
        corners in ``make margins``.
-   * - RD-11
+   * - DR-11
      - The sense latch nodes, left at 0 V by a read, join the next read's bitline
        at the rising clock and take 110 mV off its split.
      - high
@@ -108,7 +108,7 @@ specification's own.
        so the nodes are restored through the isolation pair by the precharge.
      - Read bench, cycles 2 to 5: consecutive reads of opposite data from rows 14
        and 15 (project row ``read_errors``).
-   * - RD-12
+   * - DR-12
      - No bench shows that the assist reaches the cells or that TM_NOASSIST
        removes it; mismatch-free cells pass without it.
      - high
@@ -116,7 +116,7 @@ specification's own.
      - ``read`` and ``march`` measure VMC (reads) and VWL (writes) as the word
        line crosses 10% and count a miss of 30 mV as an error; project rows
        ``assist_settled`` (Vmax 1.08 V and 1.32 V) and ``noassist_rails``.
-   * - RD-13
+   * - DR-13
      - The periphery's share of the hold leakage pays for about 10 um of off
        width at 25 nA/um.
      - high

@@ -60,10 +60,16 @@ The first full sign-off run of the March bench printed two assist misses at five
 The CI run's March bench at ss, -40 C, Va 0.7 V, Vmax 1.08 V counted 632 bit errors of 1280 bit reads, with every assist rail within 6 mV of its target; the same pattern passes at Va 0.7 V at the other four corners and at Va 0.8 V at all five. The row is a stretch row of the specification. A hand run of the first 600 ns of the pattern at that corner, with waveforms, shows that the reads come too late. In the first read (address 0) the word line reaches half Va 10.5 ns after the rising clock, behind the replica interlock, and the bitline is fully discharged 6 ns later. SAE starts to rise about 4 ns after the falling clock and takes another 4.5 ns to reach Va, so Q is still at 0.35 V, half of Va, 1 ns before the next rising clock, and the controller reads it as unknown. The read takes about 24.5 ns against the 24 ns period. About half of the reads expect the value that Q already holds, which gives the 632 errors. The clock-to-word-line path and the path from the falling clock to SAE are the same two paths that set the access time at Va 1.08 V. The row stands on the pending list.
 
 ## CI run over its time limit
-The CI run of the previous submission did not finish within its 7200 s. Signoff ran one job a core on the eight cores, so the eleven March runs (about 3030 s of CPU time each at Va 0.8 V and 4040 s at Va 0.7 V) went in two rounds, and the last three 0.7 V runs started only when the first 0.8 V runs ended (the CI run of f074a57 took 7186 s, of which 7080 s were these two rounds). Looser simulator settings gave little: at ss, -40 C, Va 0.8 V over the first 600 ns of the pattern, a 0.3 ns or 0.5 ns largest step, abstol 1e-10 with vntol 1e-5, or a truncation factor of 12 changed the Newton iterations by 2% or less, and reltol 3e-3 saved 8% but moved the assist gap by 2.6 mV, where the March run at ff, 105 C is 6 mV from its limit (hand runs). CI now starts signoff with at least eleven jobs, so that every March run starts at once and the run ends when the total work does, about 51,000 s of CPU time over eight cores.
+The CI run of the previous submission did not finish within its 7200 s. Signoff ran one job a core on the eight cores, so the eleven March runs (about 3030 s of CPU time each at Va 0.8 V and 4040 s at Va 0.7 V) went in two rounds, and the last three 0.7 V runs started only when the first 0.8 V runs ended (that CI run took 7186 s, of which 7080 s were these two rounds). Looser simulator settings gave little: at ss, -40 C, Va 0.8 V over the first 600 ns of the pattern, a 0.3 ns or 0.5 ns largest step, abstol 1e-10 with vntol 1e-5, or a truncation factor of 12 changed the Newton iterations by 2% or less, and reltol 3e-3 saved 8% but moved the assist gap by 2.6 mV, where the March run at ff, 105 C is 6 mV from its limit (hand runs). CI now starts signoff with at least eleven jobs, so that every March run starts at once and the run ends when the total work does, about 51,000 s of CPU time over eight cores.
 
 ## Interlock lead under another integration method
-Trapezoidal integration in the read bench would save 24% of its CPU time, but at ff, 105 C, Va 0.8 V, Vmax 1.08 V it gives an interlock lead of -0.36 ns and a word-line supply 23 mV from its target, where Gear integration gives +0.52 ns and 18 mV (signoff sim of the read bench at ff_hot against the CI run of f074a57). The word-line supply dips as the word line draws its charge, and the measured lead depends on whether that dip leaves the 30 mV band. The read bench stays with Gear integration, the sign-off setting, and the margin of the word-line supply at the fast corner is thin.
+Trapezoidal integration in the read bench would save 24% of its CPU time, but at ff, 105 C, Va 0.8 V, Vmax 1.08 V it gives an interlock lead of -0.36 ns and a word-line supply 23 mV from its target, where Gear integration gives +0.52 ns and 18 mV (signoff sim of the read bench at ff_hot against the CI run of an earlier submission). The word-line supply dips as the word line draws its charge, and the measured lead depends on whether that dip leaves the 30 mV band. The read bench stays with Gear integration, the sign-off setting, and the margin of the word-line supply at the fast corner is thin.
 
 ## Shorter clock high time at Va 1.08 V
-Because SAE follows the falling clock, the access time at Va = Vmax = 1.08 V is the clock's high time (3.3 ns) plus about 1.2 ns to valid Q, while the bitline split at SAE is 954 mV at ss, -40 C (read bench in the CI run of f074a57). A high time of 2.6 ns or 2.3 ns at that supply gives 3.57 ns and 3.27 ns of access at ff, 105 C with no error, but at ss, -40 C the read bench counts 32 and 40 wrong bits and finds no valid Q (hand runs of the read bench). There the word line rises 2.8 ns after the clock, so a shorter high phase leaves neither the write nor the read a word-line pulse. The high time stays at 3.3 ns, and the access row stays open until the clock-to-word-line path is shorter.
+Because SAE follows the falling clock, the access time at Va = Vmax = 1.08 V is the clock's high time (3.3 ns) plus about 1.2 ns to valid Q, while the bitline split at SAE is 954 mV at ss, -40 C (read bench in the CI run of an earlier submission). A high time of 2.6 ns or 2.3 ns at that supply gives 3.57 ns and 3.27 ns of access at ff, 105 C with no error, but at ss, -40 C the read bench counts 32 and 40 wrong bits and finds no valid Q (hand runs of the read bench). There the word line rises 2.8 ns after the clock, so a shorter high phase leaves neither the write nor the read a word-line pulse. The high time stays at 3.3 ns, and the access row stays open until the clock-to-word-line path is shorter.
+
+## Sign-off stopped by a pending row with nothing under it
+The next CI run ended in SIGNOFF FAIL after 5574 s although every binding row that failed was on the pending list. The model's first-fail Va row (ffva_gain) is a stretch row, which signoff prints and never fails, so its pending row had nothing under it, and signoff refuses such a row. The pending list now keeps the missing model figure under a project key without a colon.
+
+## Where a March run spends its time
+A profile of the first 20 cycles of the March bench at tt, Va 0.8 V, Vmax 1.2 V (ngspice rusage, one run alone) took 188 s: 2,227 time points, 11,047 Newton iterations (about 5 a point), and 174 s of that in loading the device models, so the 2,700 PSP transistors cost about 16 ms an iteration and the matrix solution under 5%. The steps follow the circuit's own activity, not the step limit: a 1 ns largest step in place of 0.2 ns took 10% less time (85 time points a cycle in place of 111), reltol 2e-3 8% less, and Gear integration 26% more. The read bench shows the same figures (about 5 iterations a point, 18 ms an iteration). With KLU in place of the default solver it took the same steps at ss, -40 C, Va 0.8 V, Vmax 1.08 V in 15% less time, but stopped with a time step too small at the bench clock buffer at ss, -40 C with TM_NOASSIST, Va 0.8 V, Vmax 1.32 V, where the default solver runs through (hand runs), so the read bench keeps the default solver. The whole pattern therefore costs about 9.4 s of CPU time a cycle at tt, and no simulator setting halves it; only fewer devices or fewer whole-macro runs would.
