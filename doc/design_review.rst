@@ -61,8 +61,9 @@ specification's own.
      - Transient step 0.1 ns with a 0.2 ns maximum, trapezoidal integration with
        the KLU solver, only measured nodes saved; the bench sets its minutes from
        a timed run.
-     - The March runs of ``signoff run`` at ss_cold, Va 0.8 V and 0.7 V, timed in
-       CI and recorded in the README (about 51 and 68 minutes of CPU time).
+     - ``signoff sim`` of the March bench alone at ss_cold: 1515 s of CPU time at
+       Va 0.8 V and 1991 s at Va 0.7 V, recorded in the README with the CI wall time
+       (63 min, over the 45 min budget, listed as ``ci_time``).
    * - DR-6
      - SAE fired on every falling edge puts the latch offset or driven bitlines on
        Q after writes and idle cycles.

@@ -25,25 +25,28 @@ lipdualsupplysram is a 256-bit (16 words of 16 bits) single-port SRAM hard macro
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and from one run: the
-`signoff run` of `bash .ci/run` on a clean clone of commit f074a57, which took 2 h 0 min of wall
-time on eight cores (ngspice, IHP SG13G2 corners tt, ss_cold, ff_hot, sf_cold, fs_hot). "Worst" is the
-worst over every corner and condition that the row names; a sampled row gives the worst of
-30 mismatch samples at each of the five corners.
+`signoff run` inside `bash .ci/run` on a clean clone of commit 912d92b, which ended in SIGNOFF OPEN after
+63 min of wall time on eight cores (ngspice, IHP SG13G2 corners tt, ss_cold, ff_hot, sf_cold, fs_hot).
+"Worst" is the worst over every corner and condition that the row names. A sampled row takes its
+statistic over 30 fixed-seed mismatch samples at each of the five corners.
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
 | march_typ | bit errors over March C-, tt, Va 0.8 V, Vmax 1.2 V | 0 | 0 | met |
 | march | bit errors over March C-, Va 0.8 V, Vmax 1.08 V | 0 | 0 at all five corners | met |
-| march_0v7 | bit errors over March C-, Va 0.7 V, Vmax 1.08 V (stretch) | 0 | 632 at ss_cold; 0 at tt, ff_hot, sf_cold and fs_hot | not met at ss_cold (stretch, gates nothing), listed |
+| march_0v7 | bit errors over March C-, Va 0.7 V, Vmax 1.08 V (stretch) | 0 | 632 at ss_cold, 0 at the other four corners | not met at ss_cold (stretch, gates nothing), listed |
 | energy | energy per access over March C-, tt, Va 0.8 V, Vmax 1.2 V | 2 pJ | 1.67 pJ | met |
-| access_1v08 | clock to valid Q, Va = Vmax = 1.08 V | 4 ns | 4.59 ns (ss_cold) | not met, pending |
+| access_1v08 | clock to valid Q, Va = Vmax = 1.08 V | 4 ns | 4.59 ns (ss_cold), 4.27 ns at best (ff_hot) | not met, pending |
 | access_0v8 | clock to valid Q, Va 0.8 V, Vmax 1.08 V | 20 ns | 11.10 ns (ss_cold) | met |
 | sense_split | bitline split at SAE, Va 0.8 V | at least 20 mV | 765 mV (ss_cold) | met |
-| sense_offset | sense amplifier offset, 30 samples a corner | 130 mV | 15.7 mV (ss_cold); sigma 5.7 to 5.9 mV | met |
-| read_snm | assisted read SNM, 30 samples a corner | at least 120 mV | 189 mV (ff_hot) | met |
-| write_margin | Vmax minus the flipping word-line level, 30 samples a corner | at least 100 mV | 415 mV (ss_cold) | met |
+| sense_offset | sense amplifier offset sigma | 130 mV | 6.0 mV (ss_cold), 5.8 mV at best | met |
+| read_snm | assisted read SNM, mean - 3 sigma | at least 120 mV | 172 mV (ff_hot) | met |
+| write_margin | Vmax minus the flipping word-line level, mean - 3 sigma | at least 100 mV | 386 mV (ss_cold) | met |
 | hold_leakage | hold leakage a bit, ff_hot, 1.32 V | 3 nA | 5.73 nA (cells 2.12 nA a bit, periphery 923 nA) | not met, pending |
-| powerup | highest word line over a Vmax-then-Va ramp | 100 mV | 59 mV (tt); no figure at ss_cold and sf_cold, where ngspice stops | not met, pending |
+| powerup | highest word line over a Vmax-then-Va ramp | 100 mV | 83 mV (ss_cold) | met |
+
+The sense margin goal (split minus six sigma of offset) is 729 mV. The model, the BIST bench
+and reset test, and the flow rows have no figure yet, and stand on the pending list.
 
 Rows of the project's own (design review cases), same run:
 
@@ -60,10 +63,15 @@ Rows of the project's own (design review cases), same run:
 | powerdown | highest word line with Va ramped down first | 100 mV | 68 mV (tt) | met |
 | standby_data | cells that lost data in the leakage run | 0 | 0 | met |
 
-CPU time of one whole-macro March run in that CI run (eight runs side by side on eight
-cores, one thread each, read once a minute): about 51 min (3030 s) at ss_cold, Va 0.8 V, and
-about 68 min (4040 s) at ss_cold, Va 0.7 V; 52 to 56 min at the other corners at Va 0.8 V,
-and 63 to 67 min at Va 0.7 V. The March bench's limit is 150 minutes.
+### Run time
+
+One whole-macro March run alone (`signoff sim` with one job, ss_cold, Vmax 1.08 V) takes
+1515 s of CPU time at Va 0.8 V and 1991 s at Va 0.7 V. In the CI run above, with eleven runs
+sharing eight cores, the March runs took 41 to 44 min of wall time at Va 0.8 V and 51 to
+54 min at Va 0.7 V, and the whole CI run 63 min. That is over the 45 min that the plan allows
+(listed as `ci_time`). Nearly all of a run's time is device evaluation of the 2,700 transistors,
+about 5 Newton iterations at each of about 100 time points a cycle. The March bench's limit is
+67 min, twice its longest run alone, and CI now gives every run a core of its own.
 
 ## Setting up
 
