@@ -10,6 +10,9 @@ lipdualsupplysram read testbench
 .param thold=1n
 .param tedge=100p
 .func tch(k) {(k-1)*per + thold}
+* Keep the default solver. KLU took the same steps 15% faster at ss, -40 C, but stopped with a
+* time step too small at ss, -40 C with TM_NOASSIST, Va 0.8 V, Vmax 1.32 V, and the default
+* solver is not slowed by the cold corner here.
 .tran 0.1n {13.5*per} 0 0.5n uic
 
 * supplies

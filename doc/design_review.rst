@@ -63,7 +63,7 @@ specification's own.
        a timed run.
      - ``signoff sim`` of the March bench alone at ss_cold: 1515 s of CPU time at
        Va 0.8 V and 1991 s at Va 0.7 V, recorded in the README with the CI wall time
-       (63 min, over the 45 min budget, listed as ``ci_time``).
+       (69 min, over the 45 min budget, listed as ``ci_time``).
    * - DR-6
      - SAE fired on every falling edge puts the latch offset or driven bitlines on
        Q after writes and idle cycles.

@@ -66,12 +66,14 @@ Rows of the project's own (design review cases), same run:
 ### Run time
 
 One whole-macro March run alone (`signoff sim` with one job, ss_cold, Vmax 1.08 V) takes
-1515 s of CPU time at Va 0.8 V and 1991 s at Va 0.7 V. In the CI run above, with eleven runs
-sharing eight cores, the March runs took 41 to 44 min of wall time at Va 0.8 V and 51 to
-54 min at Va 0.7 V, and the whole CI run 63 min. That is over the 45 min that the plan allows
-(listed as `ci_time`). Nearly all of a run's time is device evaluation of the 2,700 transistors,
-about 5 Newton iterations at each of about 100 time points a cycle. The March bench's limit is
-67 min, twice its longest run alone, and CI now gives every run a core of its own.
+1515 s of CPU time at Va 0.8 V and 1991 s at Va 0.7 V. CI gives every signoff run a core of
+its own: eight March runs start together, and the last three take the cores that the first
+ones free. In the clean-clone CI run of commit 352aae8 the March runs took 30 to 33 min at
+Va 0.8 V and 36 to 39 min at Va 0.7 V, and the whole CI run 69 min (4127 s), with the same
+figures as the run above. Eleven jobs sharing the eight cores (commit 912d92b) took 63 min.
+Both are over the 45 min that the plan allows (listed as `ci_time`). Nearly all of a run's
+time is device evaluation of the 2,700 transistors, about 5 Newton iterations at each of about
+100 time points a cycle. The March bench's limit is 67 min, twice its longest run alone.
 
 ## Setting up
 

@@ -60,7 +60,7 @@ The first full sign-off run of the March bench printed two assist misses at five
 The CI run's March bench at ss, -40 C, Va 0.7 V, Vmax 1.08 V counted 632 bit errors of 1280 bit reads, with every assist rail within 6 mV of its target; the same pattern passes at Va 0.7 V at the other four corners and at Va 0.8 V at all five. The row is a stretch row of the specification. A hand run of the first 600 ns of the pattern at that corner, with waveforms, shows that the reads come too late. In the first read (address 0) the word line reaches half Va 10.5 ns after the rising clock, behind the replica interlock, and the bitline is fully discharged 6 ns later. SAE starts to rise about 4 ns after the falling clock and takes another 4.5 ns to reach Va, so Q is still at 0.35 V, half of Va, 1 ns before the next rising clock, and the controller reads it as unknown. The read takes about 24.5 ns against the 24 ns period. About half of the reads expect the value that Q already holds, which gives the 632 errors. The clock-to-word-line path and the path from the falling clock to SAE are the same two paths that set the access time at Va 1.08 V. The row stands on the pending list.
 
 ## CI run over its time limit
-The CI run of the previous submission did not finish within its 7200 s. Signoff ran one job a core on the eight cores, so the eleven March runs (about 3030 s of CPU time each at Va 0.8 V and 4040 s at Va 0.7 V) went in two rounds, and the last three 0.7 V runs started only when the first 0.8 V runs ended (that CI run took 7186 s, of which 7080 s were these two rounds). Looser simulator settings gave little: at ss, -40 C, Va 0.8 V over the first 600 ns of the pattern, a 0.3 ns or 0.5 ns largest step, abstol 1e-10 with vntol 1e-5, or a truncation factor of 12 changed the Newton iterations by 2% or less, and reltol 3e-3 saved 8% but moved the assist gap by 2.6 mV, where the March run at ff, 105 C is 6 mV from its limit (hand runs). CI then started signoff with eleven jobs, so that every March run started at once. With the present circuit and settings one March run alone takes 1515 s of CPU time at ss, -40 C, Va 0.8 V and 1991 s at Va 0.7 V (signoff sim), and eleven jobs on eight cores finished the whole CI run in 63 min, with the March runs sharing cores for 41 to 54 min each. CI now runs one job a core, so that each March run stays near its own length and inside the bench's limit of twice the longest.
+The CI run of the previous submission did not finish within its 7200 s. Signoff ran one job a core on the eight cores, so the eleven March runs (about 3030 s of CPU time each at Va 0.8 V and 4040 s at Va 0.7 V) went in two rounds, and the last three 0.7 V runs started only when the first 0.8 V runs ended (that CI run took 7186 s, of which 7080 s were these two rounds). Looser simulator settings gave little: at ss, -40 C, Va 0.8 V over the first 600 ns of the pattern, a 0.3 ns or 0.5 ns largest step, abstol 1e-10 with vntol 1e-5, or a truncation factor of 12 changed the Newton iterations by 2% or less, and reltol 3e-3 saved 8% but moved the assist gap by 2.6 mV, where the March run at ff, 105 C is 6 mV from its limit (hand runs). CI then started signoff with eleven jobs, so that every March run started at once. With the present circuit and settings one March run alone takes 1515 s of CPU time at ss, -40 C, Va 0.8 V and 1991 s at Va 0.7 V (signoff sim), and eleven jobs on eight cores finished the whole CI run in 63 min, with the March runs sharing cores for 41 to 54 min each. CI now runs one job a core, so that each March run stays near its own length and inside the bench's limit of twice the longest; the whole CI run then took 69 min, with March runs of 30 to 39 min.
 
 ## Interlock lead under another integration method
 Trapezoidal integration in the read bench would save 24% of its CPU time, but at ff, 105 C, Va 0.8 V, Vmax 1.08 V it gives an interlock lead of -0.36 ns and a word-line supply 23 mV from its target, where Gear integration gives +0.52 ns and 18 mV (signoff sim of the read bench at ff_hot against the CI run of an earlier submission). The word-line supply dips as the word line draws its charge, and the measured lead depends on whether that dip leaves the 30 mV band. The read bench stays with Gear integration, the sign-off setting, and the margin of the word-line supply at the fast corner is thin.
