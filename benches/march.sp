@@ -5,8 +5,7 @@ lipdualsupplysram March C- testbench
 
 * conditions
 .param tm=0
-.param per={vdd < 0.75 ? 24n : (vdd < 1.0 ? 14n : 6n)}
-.param thigh={vdd < 0.75 ? 14n : (vdd < 1.0 ? 7n : 3.3n)}
+.include $ROOT/benches/clock.inc
 .param tedge=100p
 .param tco=200p
 * keep the default truncation-error bound of the other benches; ngspice would tighten it to 1

@@ -5,8 +5,7 @@ lipdualsupplysram read testbench
 
 * conditions
 .param tm=0
-.param per={vdd < 0.75 ? 24n : (vdd < 1.0 ? 14n : 6n)}
-.param thigh={vdd < 0.75 ? 14n : (vdd < 1.0 ? 7n : 3.3n)}
+.include $ROOT/benches/clock.inc
 .param thold=1n
 .param tedge=100p
 .func tch(k) {(k-1)*per + thold}
