@@ -4,7 +4,7 @@
 .ic v(xmac.xwd8.x)=0 v(xmac.xwd8.y)={vdd} v(xmac.wl8)=0 v(xmac.xwd9.x)=0 v(xmac.xwd9.y)={vdd} v(xmac.wl9)=0 v(xmac.xwd10.x)=0 v(xmac.xwd10.y)={vdd} v(xmac.wl10)=0 v(xmac.xwd11.x)=0 v(xmac.xwd11.y)={vdd} v(xmac.wl11)=0 v(xmac.xwd12.x)=0 v(xmac.xwd12.y)={vdd} v(xmac.wl12)=0 v(xmac.xwd13.x)=0 v(xmac.xwd13.y)={vdd} v(xmac.wl13)=0 v(xmac.xwd14.x)=0 v(xmac.xwd14.y)={vdd} v(xmac.wl14)=0 v(xmac.xwd15.x)=0 v(xmac.xwd15.y)={vdd} v(xmac.wl15)=0
 .ic v(xmac.xvmc.h)=0 v(xmac.xvmc.hb)={vmax} v(xmac.xvwl.h)=0 v(xmac.xvwl.hb)={vmax}
 .ic v(xmac.xctrl.xrdr.h)=0 v(xmac.xctrl.xrdr.hb)={vmax} v(xmac.xctrl.ah)=0 v(xmac.xctrl.ahb)={vmax}
-.ic v(xmac.xctrl.xdr2.x)={vdd} v(xmac.xctrl.xdr2.y)=0 v(xmac.xctrl.rep)=0 v(xmac.xctrl.dbl)={vdd}
+.ic v(xmac.xctrl.xdr2.x)={vdd} v(xmac.xctrl.xdr2.y)=0 v(xmac.xctrl.rep)=0 v(xmac.xctrl.dbl)={vdd} v(xmac.xctrl.rq)={vdd} v(xmac.xctrl.rqb)=0
 .ic v(xmac.vwl)={vdd} v(xmac.gmaxc)={vmax} v(xmac.gvac)=0 v(xmac.gmaxw)={vmax} v(xmac.gvaw)=0
 .ic v(xmac.rst)=0 v(xmac.wlenb)={vmax} v(xmac.rowen)=0
 .ic v(xmac.vmc0)={vdd} v(xmac.vmc1)={vdd} v(xmac.vmc2)={vdd} v(xmac.vmc3)={vdd} v(xmac.vmc4)={vdd} v(xmac.vmc5)={vdd} v(xmac.vmc6)={vdd} v(xmac.vmc7)={vdd} v(xmac.vmc8)={vdd} v(xmac.vmc9)={vdd} v(xmac.vmc10)={vdd} v(xmac.vmc11)={vdd} v(xmac.vmc12)={vdd} v(xmac.vmc13)={vdd} v(xmac.vmc14)={vdd} v(xmac.vmc15)={vdd}

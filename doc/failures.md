@@ -73,3 +73,9 @@ The next CI run ended in SIGNOFF FAIL after 5574 s although every binding row th
 
 ## Where a March run spends its time
 A profile of the first 20 cycles of the March bench at tt, Va 0.8 V, Vmax 1.2 V (ngspice rusage, one run alone) took 188 s: 2,227 time points, 11,047 Newton iterations (about 5 a point), and 174 s of that in loading the device models, so the 2,700 PSP transistors cost about 16 ms an iteration and the matrix solution under 5%. The steps follow the circuit's own activity, not the step limit: a 1 ns largest step in place of 0.2 ns took 10% less time (85 time points a cycle in place of 111), reltol 2e-3 8% less, and Gear integration 26% more. The read bench shows the same figures (about 5 iterations a point, 18 ms an iteration). With KLU in place of the default solver it took the same steps at ss, -40 C, Va 0.8 V, Vmax 1.08 V in 15% less time, but stopped with a time step too small at the bench clock buffer at ss, -40 C with TM_NOASSIST, Va 0.8 V, Vmax 1.32 V, where the default solver runs through (hand runs), so the read bench keeps the default solver. The whole pattern therefore costs about 9.4 s of CPU time a cycle at tt, and no simulator setting halves it; only fewer devices or fewer whole-macro runs would.
+
+## Wrong row read at Va 0.8 V after the faster word-line path
+With the assist selects and the replica started from the clock pin, the word-line enable fell 2.47 ns after the clock at ss, -40 C, Va 0.8 V, about a nanosecond earlier than before. The read bench then read row 15 in place of row 14 in its fourth cycle and counted 8 wrong bits (hand run with waveforms). The row enable came from the access phase, four gates after the clock, and rose 1.8 ns after it, while the address slave of bit 0 changed 1.8 ns after the clock and the predecoder later still. The last row's level shifter was selected for a moment and had not returned when the enable fell, so its word line rose. The row enable now comes from the window, two gates later, which gives the address 0.4 ns of margin at that corner and costs nothing at Va 1.08 V, where the word line waits for the replica. The clock pin had also grown from 2 um to 13 um of gate, and the internal clock then followed the pin by 0.82 ns at that corner, close to the 1 ns input hold. The first clock inverter now drives the sense-enable gate, and the fast inputs of the select gates are small, which leaves 9 um on the pin.
+
+## Late write drive at Va 0.8 V
+At ss, -40 C, Va 0.8 V the first write's row enable rose 5.5 ns after the clock and its word line 6.8 ns after it, against a 7 ns high time (hand run). The write drive and the row enable took WR from its slave latch, which settles about 1.5 ns after the clock at that corner and starts the run at mid-level. Both now take WR from the master decode, which is ready with the clock edge, and the slave only holds the write drive once the clock has fallen. The write drive still starts with the window, as the precharge turns off.
