@@ -73,7 +73,14 @@ end
 meas tran esum integ v(pwr) from=$&tfirst to=$&tend
 let energy_pj = 1e12*esum/160
 
-let errors = bit_errors + misses
+* A controller that has not raised done by the end of the run adds 2048, one more than its
+* 11-bit error count can hold, so that the total can never read as a pass or as a count of
+* failing reads. Done counts only at a clean high level; the bridge gives 0.5 for unknown.
+let done_missing = 0
+if done < 0.75
+  let done_missing = 2048
+end
+let errors = bit_errors + misses + done_missing
 let gap_mv = 1000*worst_gap
 echo "bit_errors = $&bit_errors"
 echo "assist_misses = $&misses"

@@ -203,6 +203,40 @@ while k < 4
   let k = k + 1
 end
 
+* time above 90% of the word line's target on the writes, row 15 in cycle 1 and row 13 in cycle 6
+* A word line that does not reach 90% within its cycle, or does not fall again before the end of
+* the run, gives -999, so that no missing edge can read as a pulse.
+let write_pulse_ns = 1000
+let wl90 = 0.9*target
+foreach cyc 1 6
+  let t0 = tck[$cyc]
+  let tlimit = tck[$cyc+1]
+  let tup = tlimit
+  let tdown = 0
+  if $cyc = 6
+    meas tran tup when v(xmac.wl13)=$&wl90 rise=1 td=$&t0
+  else
+    meas tran tup when v(xmac.wl15)=$&wl90 rise=1 td=$&t0
+  end
+  if tup >= tlimit
+    let write_pulse_ns = -999
+  else
+    if $cyc = 6
+      meas tran tdown when v(xmac.wl13)=$&wl90 fall=1 td=$&tup
+    else
+      meas tran tdown when v(xmac.wl15)=$&wl90 fall=1 td=$&tup
+    end
+    if tdown <= tup
+      let write_pulse_ns = -999
+    else
+      let pulse = 1e9*(tdown - tup)
+      if pulse < write_pulse_ns
+        let write_pulse_ns = pulse
+      end
+    end
+  end
+end
+
 echo "errors = $&errors"
 echo "unknown_bits = $&unknown_bits"
 echo "hold_errors = $&hold_errors"
@@ -218,4 +252,5 @@ echo "vmc_gap_mv = $&vmc_gap_mv"
 echo "vwl_gap_mv = $&vwl_gap_mv"
 echo "assist_gap_mv = $&assist_gap_mv"
 echo "lead_ns = $&lead_ns"
+echo "write_pulse_ns = $&write_pulse_ns"
 .endc

@@ -7,7 +7,7 @@ march measurement stand-in, controller errors and assist misses
 *   assist_misses 3: VMC15 40 mV low at read 18, VMC0 35 mV low at read 158 and no word line
 *   at write 141 (VMC0 29 mV low at read 20 is no miss)
 *   assist_gap_mv 40.0
-*   errors 1032
+*   errors 3080: 1029 + 3, plus 2048 for the missing done
 *   energy_pj 28.700: 2 mW over the accesses and 10 mW during access 80, so
 *   (160 x 2 mW + 8 mW) x 14 ns / 160
 

@@ -9,6 +9,7 @@ read measurement stand-in, worst figures early
 *   vwl_gap_mv 25.0: cycle 1 (15 in cycle 6)
 *   assist_gap_mv 25.0
 *   lead_ns 0.440: cycle 1, 1.04 - 0.60 (0.76, 0.56 and 0.84 in cycles 3, 5 and 6)
+*   write_pulse_ns 3.890: row 13 in cycle 6, 7.05 - 3.16 above 1.08 V (4.09 on row 15 in cycle 1)
 * Word lines rise at 0.5 V/ns, so 10% is reached 0.24 ns after the start on a write to Vmax
 * and 0.16 ns after it on a read to Va. Every rail enters the 30 mV band at the middle of
 * its 1.16 V to 1.18 V segment.

@@ -9,6 +9,7 @@ read measurement stand-in, worst figures late
 *   vwl_gap_mv 20.0: cycle 6 (15 in cycle 1)
 *   assist_gap_mv 25.0
 *   lead_ns 0.490: cycle 6, 1.09 - 0.60 (0.84, 0.56 and 0.76 in cycles 1, 3 and 5)
+*   write_pulse_ns 3.890: row 15 in cycle 1, 7.05 - 3.16 above 1.08 V (4.04 on row 13 in cycle 6)
 * Word lines rise at 0.5 V/ns, so 10% is reached 0.24 ns after the start on a write to Vmax
 * and 0.16 ns after it on a read to Va. Every rail enters the 30 mV band at the middle of
 * its 1.16 V to 1.18 V segment.

@@ -8,6 +8,7 @@ read measurement stand-in, TM_NOASSIST
 *   vwl_gap_mv 10.0: cycle 1 at Va - 10 mV (5 in cycle 6, 400 in the unchecked cycle 8)
 *   assist_gap_mv 20.0
 *   lead_ns 0.910: cycle 3, 0.96 - 0.05 (1.11, 1.01 and 0.96 in cycles 1, 5 and 6)
+*   write_pulse_ns 4.610: row 15 in cycle 1, 7.05 - 2.44 above 90% of Va (4.76 on row 13 in cycle 6)
 *   errors 0, unknown_bits 0, hold_errors 0, b2b_errors 0, access_ns 4.000, split_mv 200.0,
 *   written_bl_mv 35.0 as in the late case
 

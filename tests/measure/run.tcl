@@ -93,11 +93,13 @@ set read_late {
     errors {0 0} unknown_bits {0 0} hold_errors {0 0} b2b_errors {0 0}
     access_ns {4.000 0.001} split_mv {200.0 0.1} written_bl_mv {35.0 0.1}
     vmc_gap_mv {25.0 0.1} vwl_gap_mv {20.0 0.1} assist_gap_mv {25.0 0.1} lead_ns {0.490 0.005}
+    write_pulse_ns {3.890 0.005}
 }
 set read_early {
     errors {0 0} unknown_bits {0 0} hold_errors {0 0} b2b_errors {0 0}
     access_ns {4.000 0.001} split_mv {180.0 0.1} written_bl_mv {45.0 0.1}
     vmc_gap_mv {20.0 0.1} vwl_gap_mv {25.0 0.1} assist_gap_mv {25.0 0.1} lead_ns {0.440 0.005}
+    write_pulse_ns {3.890 0.005}
 }
 set march_clean {
     bit_errors {0 0} assist_misses {0 0} assist_gap_mv {25.0 0.1} done {1 0}
@@ -131,17 +133,36 @@ set table [list \
     }] {} \
     measure_read_noassist.sp clean [dict merge $read_late {
         vmc_gap_mv {20.0 0.1} vwl_gap_mv {10.0 0.1} assist_gap_mv {20.0 0.1} lead_ns {0.910 0.005}
+        write_pulse_ns {4.610 0.005}
+    }] {} \
+    measure_read_pulse_short_first.sp clean [dict merge $read_late {
+        write_pulse_ns {1.200 0.005}
+    }] {} \
+    measure_read_pulse_short_last.sp clean [dict merge $read_late {
+        write_pulse_ns {1.200 0.005}
+    }] {} \
+    measure_read_pulse_low.sp search [dict merge $read_late {
+        write_pulse_ns {-999 0}
+    }] {} \
+    measure_read_pulse_stuck.sp search [dict merge $read_late {
+        write_pulse_ns {-999 0}
     }] {} \
     measure_read_no_vwl.sp error {no such vector as v\(xmac\.vwl\)} {} \
     measure_march_clean.sp clean $march_clean {} \
     measure_march_faults.sp clean {
         bit_errors {1029 0} assist_misses {3 0} assist_gap_mv {40.0 0.1} done {0 0}
-        energy_pj {28.700 0.01} errors {1032 0}
+        energy_pj {28.700 0.01} errors {3080 0}
     } {} \
     measure_march_noassist.sp clean [dict merge $march_clean {
         assist_misses {1 0} assist_gap_mv {400.0 0.1} energy_pj {21.000 0.01} errors {1 0}
     }] {} \
     measure_march_ce_glitch.sp clean $march_clean {} \
+    measure_march_no_done.sp clean [dict merge $march_clean {
+        done {0 0} errors {2048 0}
+    }] {} \
+    measure_march_done_unknown.sp clean [dict merge $march_clean {
+        done {0.5 0} errors {2048 0}
+    }] {} \
     measure_march_no_ce.sp error {&tce: no such variable} {} \
     measure_march_no_rst.sp error {no such vector as 'v\(rstin\)'} {} \
     measure_march_no_pwr.sp error {no such vector as 'v\(pwr\)'} {} \
