@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the
 requirements and the plan. Each row below is a case that they worked through and
 showed to fail, with the fix that the design now carries and the test or run that
-covers it. Rows DR-11 to DR-13 come from a second reading of the plan. Project rows
+covers it. Rows DR-11 to DR-13 come from a second reading of the plan. Rows DR-14 to
+DR-17 come from a review of the first landed macro (commit 2925bf8), whose weak rows
+were simulated again where they bind, and rows DR-18 to DR-22 from a review by reading
+of the planned access and standby changes, with estimates by hand. Where a fix is not
+built yet, its row says so. Project rows
 are rows of ``signoff/lipdualsupplysram.toml`` that the project adds to the
 specification's own.
 
@@ -128,6 +132,143 @@ specification's own.
        blocks total 863 nA, and the whole macro's periphery leaks 923 nA (leak bench) against its 256 nA. Standby gating of the
        periphery is not built, and ``hold_leakage`` stands on the pending list.
      - ``leak`` bench figures ``periphery_na`` and ``per_bit_na``.
+   * - DR-14
+     - At Va = Vmax = 1.08 V the access takes 4.59 ns at ss_cold against 4 ns. The
+       word line reaches 10% 2.72 ns after the clock, about 2 ns of which is spent in
+       the interlock path (0.83 ns to the assist selects, 0.54 ns in the selector
+       driver, 0.67 ns for the replica to reach mid-swing), and that delay is paid
+       in full at Va = Vmax, where no rail moves. The high time cannot simply be
+       cut, because the write's word line ends two stages after the falling clock.
+       A 2.6 ns high time lost 32 bits at ss_cold.
+     - high
+     - Shorten the clock-to-word-line and falling-clock-to-SAE paths, and end the
+       write's word line on its own completion rather than on the falling clock, so
+       that the high time can be cut. The schematic target is 3.6 ns, to leave room
+       for extraction. Not built yet. ``access_1v08`` stands on the pending list.
+     - ``access_1v08`` at every corner, with the access timeline at ss_cold in the
+       closing note. Every timing row of the read bench must still be met:
+       ``access_0v8``, ``sense_split``, project rows ``written_bitline``,
+       ``assist_settled``, ``interlock_lead``, ``write_pulse_1v08`` and
+       ``write_pulse_1v32``.
+   * - DR-15
+     - Reads at the top of the Va range. At Va = Vmax the assist adds nothing and
+       the cell reads with its cell ratio of 1.25 alone. The snm bench at Va = Vmax
+       = 1.32 V gave a mean - 3 sigma of 31.6 mV at ff_hot (30 samples, sigma
+       15.4 mV, lowest sample 48.3 mV) and 51.8 mV at fs_hot, and 64.5 mV at fs_hot
+       at 1.08 V (review runs on commit 2925bf8). No row held these figures, so
+       narrower pull-downs for hold leakage could take them below zero unseen.
+     - high
+     - A project row on the read SNM at Va = Vmax. Not in the configuration yet.
+     - Project row ``read_snm_top``: the snm bench at Va = Vmax = 1.08 V and 1.32 V,
+       every corner, 30 samples, mean - 3 sigma at least 30 mV, which keeps mean -
+       4.5 sigma above zero for 256 cells.
+   * - DR-16
+     - The March bench's ``errors`` added bit errors and assist misses but ignored
+       the controller's done, so a controller that never finished while it kept
+       raising word lines reported 0 errors.
+     - medium
+     - A done that is not at a clean high level at the end of the run adds 2048 to
+       ``errors``, one more than the controller's 11-bit error count can hold, so
+       the total never reads as a pass or as a count of failing reads. Built.
+     - Stand-in decks ``measure_march_no_done.sp`` (done held low, CE and the word
+       lines running to the end) and ``measure_march_done_unknown.sp`` (done at the
+       bridge's unknown level) in ``tests/measure``. The rows ``march_typ``,
+       ``march`` and ``march_0v7`` judge the same figure.
+   * - DR-17
+     - CI took 69 min on eight cores, with eleven whole-macro March runs in two
+       waves, five of them for the 0.7 V stretch row. The drawn slice will make
+       each run slower, and on a machine with fewer cores CI would pass its
+       120 min limit.
+     - medium
+     - The 0.7 V stretch row runs at ss_cold alone, where it fails, and the Va
+       shmoo records the rest of the range, so that seven March runs make one
+       wave. The row is changed in the locked limits. ``make shmoo`` is not built
+       yet, and CI has not been timed since the change.
+     - CI under 45 min (``ci_time`` on the pending list), with the CPU time of
+       each bench and of the whole run under Run time in the README.
+   * - DR-18
+     - The planned standby gating leaves lds_ctrl ungated. At ff, 105 C, 1.32 V
+       the cells take 543 nA of the 768 nA limit and lds_ctrl alone leaked 396 nA
+       (block leakage runs), so even an otherwise leak-free periphery would give
+       3.67 nA a bit. The main leakers are the SAE output PMOS (30 um at 0.25 um,
+       off with the full supply across it), WDE and the other wide drivers whose
+       outputs rest low, and 23 registers.
+     - high
+     - Bring lds_ctrl to about 120 nA before the rest: gate the drivers whose
+       outputs rest low with a header and a small ungated keeper, or lengthen and
+       stack their off devices, and stack the off paths of the registers. Not
+       built yet.
+     - The leak bench with a per-block table in which lds_ctrl has its own line,
+       before and after the change. The leak bench prints ``cell_na`` and
+       ``periphery_na`` only; the per-block figures are not built yet.
+   * - DR-19
+     - A floated VWL has no defined level. With both switches off it settles
+       where the Vmax switch's off-current meets the drivers' NMOS leakage, about
+       0.25 V at fs and 1.15 V at sf (Va 0.8 V, Vmax 1.32 V, estimate by hand). A
+       first read with TM_NOASSIST at sf then opens the row 0.3 V above the cell
+       supply at a cell ratio of 1.25 and can overwrite the cells it reads. A first
+       write at fs must lift VWL twice as far, and a self-timed pulse ends before
+       it gets there. The replica always starts from VSS, so it cannot see where
+       VWL starts. Floating VWL saves only about 35 nA.
+     - high
+     - Keep the VA switch of the VWL selector on in standby. If VWL must float,
+       leave standby from the CE master ahead of the edge, with a stated wake setup
+       time, and hold the word-line enable until VWL itself is at its level. Not
+       built: standby gating as a whole is not built yet (``standby_gating`` on the
+       pending list).
+     - Project row ``standby_wake`` with VWL preset by ``.ic`` to VSS and to Vmax,
+       TM_NOASSIST at 0 and 1, printing ``vwl_gap_mv``, ``noassist_gap_mv`` and the
+       read-back of the whole row. Not written yet.
+   * - DR-20
+     - A write end timed from the write-bitline replica races the interlock. The
+       replica is on Va and most of the word line's path on Vmax, so a replica
+       sized for 0.5 ns at ss_cold, Va 0.8 V, Vmax 1.32 V cuts the pulse short or
+       removes it at Va = Vmax = 1.08 V and leaves cells half-written. A done taken
+       from the dummy word line without a latch reopens the row when that line
+       falls.
+     - high
+     - Time the write end from the rise of the dummy word line, with the dummy row
+       on VWL carrying a replica cell. Latch the done until the access window
+       closes, and keep a backstop that ends the word line before the next access.
+       Not built yet. The write's word line still ends two stages after the falling
+       clock.
+     - Read bench figure ``write_pulse_ns``: the shorter of the two writes' times
+       of the far row's word line above 90% of its target. Project rows
+       ``write_pulse_1v08`` (Va = Vmax = 1.08 V) and ``write_pulse_1v32`` (Va 0.8 V,
+       Vmax 1.32 V) at every corner, with a minimum derived from the flip bench,
+       which writes ``lds_bitcell`` both ways with its word line at 90% of Vmax and
+       the bitline at 0. Its slowest sample needs 0.081 ns to stay written (30
+       samples at ss_cold, Va = Vmax = 1.08 V, ``signoff sim``). Stand-in decks
+       ``measure_read_pulse_*.sp`` in ``tests/measure``.
+   * - DR-21
+     - Column footers slow the write and the sense path. A 1 um footer under the
+       write stack makes the pull-down about 1.5 times slower at ss_cold, 0.8 V,
+       while the write-bitline replica on true VSS still releases the row on time,
+       so the written bitline is high as the word line rises (the mechanism of
+       DR-9). The sense latch's tail is already two off devices in series (about
+       15 nA in all), so a footer there saves little and slows the access. The
+       write driver leaks about 60 nA in all through the WDE device on the side
+       whose data device is on.
+     - medium
+     - Leave the sense latch off the footer. Force both data gates of the write
+       driver low in standby rather than footing it, or give the replica the same
+       footer. Not built (standby gating is not built yet).
+     - Project row ``written_bitline`` at ss_cold and sf_cold, 0.8 V and 1.08 V,
+       taken on the first write after standby, and ``access_1v08`` with the gating
+       in place. The read bench has no standby ahead of its first write yet, so
+       ``written_bitline`` covers writes from the active state only.
+   * - DR-22
+     - A 1 us standby cannot reach the gated state. VWL (about 450 fF) and the
+       footer nodes (100 to 150 fF) move about 0.1 V in 1 us at ff_hot and well
+       under 1 mV at the cold corners, which need milliseconds. A wake row that
+       starts after 1 us would pass while a part woken after 10 ms fails.
+     - medium
+     - Start the wake from the standby state at both ends of its range: ``.ic``
+       presets of every floated node, with the transient used only to enter
+       standby. Not built yet.
+     - Project row ``standby_wake`` in both forms (each floated node preset low,
+       then high) at every corner, printing each floated node's level and the
+       first access's gaps, written bitline and split. Not written yet.
 
 Changes to the plan
 -------------------
