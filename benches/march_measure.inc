@@ -75,7 +75,8 @@ let energy_pj = 1e12*esum/160
 
 * A controller that has not raised done by the end of the run adds 2048, one more than its
 * 11-bit error count can hold, so that the total can never read as a pass or as a count of
-* failing reads. Done counts only at a clean high level; the bridge gives 0.5 for unknown.
+* failing reads. Done counts only at a clean high level, because the bridge gives 0.5 for an
+* unknown output.
 let done_missing = 0
 if done < 0.75
   let done_missing = 2048

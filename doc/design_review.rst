@@ -200,7 +200,7 @@ specification's own.
        built yet.
      - The leak bench with a per-block table in which lds_ctrl has its own line,
        before and after the change. The leak bench prints ``cell_na`` and
-       ``periphery_na`` only; the per-block figures are not built yet.
+       ``periphery_na`` only, and the per-block figures are not built yet.
    * - DR-19
      - A floated VWL has no defined level. With both switches off it settles
        where the Vmax switch's off-current meets the drivers' NMOS leakage, about
@@ -214,8 +214,8 @@ specification's own.
      - Keep the VA switch of the VWL selector on in standby. If VWL must float,
        leave standby from the CE master ahead of the edge, with a stated wake setup
        time, and hold the word-line enable until VWL itself is at its level. Not
-       built: standby gating as a whole is not built yet (``standby_gating`` on the
-       pending list).
+       built, since standby gating as a whole is not built yet (``standby_gating``
+       on the pending list).
      - Project row ``standby_wake`` with VWL preset by ``.ic`` to VSS and to Vmax,
        TM_NOASSIST at 0 and 1, printing ``vwl_gap_mv``, ``noassist_gap_mv`` and the
        read-back of the whole row. Not written yet.
