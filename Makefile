@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/lipdualsupplysram.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all sim-typ corners margins test clean
+.PHONY: all sim-typ corners margins crossings crossings-macro test clean
 
 all: bist
 
@@ -18,15 +18,51 @@ sim-typ: bist
 corners: bist
 	$(SIGNOFF) sim $(CONFIG) read march leak powerup powerdown cellleak --samples 0 -j $(JOBS) --out build/corners
 
-# cell and sense margins, 300 fixed-seed samples at the worst corners
+# cell and sense margins, 300 fixed-seed samples at the two worst corners of each
+# The corners are the two lowest mean - 3 sigma of the 30-sample rows (for the sense amplifier,
+# the two largest sigma) in the margins record.
 margins:
-	$(SIGNOFF) sim $(CONFIG) snm --corner ff_hot --samples 300 -j $(JOBS) --out build/margins/snm
-	$(SIGNOFF) sim $(CONFIG) wm --corner ss_cold --samples 300 -j $(JOBS) --out build/margins/wm
-	$(SIGNOFF) sim $(CONFIG) offset --corner ss_cold --samples 300 -j $(JOBS) --out build/margins/offset
+	$(SIGNOFF) sim $(CONFIG) snm --corner ff_hot,fs_hot --samples 300 -j $(JOBS) --out build/margins/snm
+	tclsh scripts/samples.tcl build/margins/snm snm snm_mv 300
+	$(SIGNOFF) sim $(CONFIG) wm --corner ss_cold,sf_cold --samples 300 -j $(JOBS) --out build/margins/wm
+	tclsh scripts/samples.tcl build/margins/wm wm wm_mv 300
+	$(SIGNOFF) sim $(CONFIG) offset --corner ss_cold,sf_cold --samples 300 -j $(JOBS) --out build/margins/offset
+	tclsh scripts/samples.tcl build/margins/offset offset offset_mv 300
+
+# corners and supplies that the specification's ranges allow beyond the locked corners
+CROSSINGS      := crossings/lipdualsupplysram_crossings.toml
+CROSS_CORNERS  := ss_hot,ff_cold,ff_wcs,ss_bcs
+CROSS_HIGH     := ss_cold,ff_hot,sf_cold,fs_hot
+CROSS_TOP      := ss_cold
+
+# bitcell benches at every crossing without mismatch, and the sense amplifier with its 30 samples
+# Without samples, signoff leaves out every row of these benches and runs them at the corner's
+# own supplies, so each condition is given with --at. The offset row is a sigma, which a run
+# without mismatch cannot give.
+crossings:
+	$(SIGNOFF) sim $(CROSSINGS) snm wm --corner $(CROSS_CORNERS) --at vdd=0.8 --at vmax=1.08 --samples 0 -j $(JOBS) --out build/crossings/cells
+	$(SIGNOFF) sim $(CROSSINGS) snm --corner $(CROSS_CORNERS) --at vdd=1.08 --at vmax=1.08 --samples 0 -j $(JOBS) --out build/crossings/cells_top_1v08
+	$(SIGNOFF) sim $(CROSSINGS) snm --corner $(CROSS_CORNERS) --at vdd=1.32 --at vmax=1.32 --samples 0 -j $(JOBS) --out build/crossings/cells_top_1v32
+	$(SIGNOFF) sim $(CROSSINGS) snm wm --corner $(CROSS_HIGH) --at vdd=0.8 --at vmax=1.32 --samples 0 -j $(JOBS) --out build/crossings/cells_vmax
+	$(SIGNOFF) sim $(CROSSINGS) snm wm --corner $(CROSS_TOP) --at vdd=1.32 --at vmax=1.32 --samples 0 -j $(JOBS) --out build/crossings/cells_top
+	$(SIGNOFF) sim $(CROSSINGS) offset --corner $(CROSS_CORNERS) --samples 30 -j $(JOBS) --out build/crossings/offset
+	tclsh scripts/samples.tcl build/crossings/offset offset offset_mv 30
+	$(SIGNOFF) sim $(CROSSINGS) offset --corner $(CROSS_HIGH) --at vdd=0.8 --at vmax=1.32 --samples 30 -j $(JOBS) --out build/crossings/offset_vmax
+	tclsh scripts/samples.tcl build/crossings/offset_vmax offset offset_mv 30
+	$(SIGNOFF) sim $(CROSSINGS) offset --corner $(CROSS_TOP) --at vdd=1.32 --at vmax=1.32 --samples 30 -j $(JOBS) --out build/crossings/offset_top
+	tclsh scripts/samples.tcl build/crossings/offset_top offset offset_mv 30
+
+# whole-macro benches at every crossing: read for the periphery, powerup for the Va detector
+# At the new corners the read bench runs every condition of its rows.
+crossings-macro:
+	$(SIGNOFF) sim $(CROSSINGS) read powerup --corner $(CROSS_CORNERS) -j $(JOBS) --out build/crossings/macro
+	$(SIGNOFF) sim $(CROSSINGS) read powerup --corner $(CROSS_HIGH) --at vdd=0.8 --at vmax=1.32 -j $(JOBS) --out build/crossings/macro_vmax
+	$(SIGNOFF) sim $(CROSSINGS) read powerup --corner $(CROSS_TOP) --at vdd=1.32 --at vmax=1.32 -j $(JOBS) --out build/crossings/macro_top
 
 test: test-bist
 	tclsh tests/snm/run.tcl
 	tclsh tests/measure/run.tcl
+	tclsh tests/samples/run.tcl
 
 clean:
 	rm -rf build
