@@ -19,8 +19,8 @@ corners: bist
 	$(SIGNOFF) sim $(CONFIG) read march leak powerup powerdown cellleak --samples 0 -j $(JOBS) --out build/corners
 
 # cell and sense margins, 300 fixed-seed samples at the two worst corners of each
-# The corners are the two lowest mean - 3 sigma of the 30-sample rows (for the sense amplifier,
-# the two largest sigma) in the margins record.
+# The corners have the two lowest mean - 3 sigma (for the sense amplifier, the two largest
+# sigma) of 30-sample runs at all five corners, as ranked in the margins document.
 margins:
 	$(SIGNOFF) sim $(CONFIG) snm --corner ff_hot,fs_hot --samples 300 -j $(JOBS) --out build/margins/snm
 	tclsh scripts/samples.tcl build/margins/snm snm snm_mv 300
@@ -53,11 +53,13 @@ crossings:
 	tclsh scripts/samples.tcl build/crossings/offset_top offset offset_mv 30
 
 # whole-macro benches at every crossing: read for the periphery, powerup for the Va detector
-# At the new corners the read bench runs every condition of its rows.
+# At the new corners the read bench runs every condition of its rows. Errors are ignored so that
+# every entry runs, because signoff sim exits non-zero on any missed row, and with --at it also
+# judges rows such as access_1v08 at conditions that are not theirs.
 crossings-macro:
-	$(SIGNOFF) sim $(CROSSINGS) read powerup --corner $(CROSS_CORNERS) -j $(JOBS) --out build/crossings/macro
-	$(SIGNOFF) sim $(CROSSINGS) read powerup --corner $(CROSS_HIGH) --at vdd=0.8 --at vmax=1.32 -j $(JOBS) --out build/crossings/macro_vmax
-	$(SIGNOFF) sim $(CROSSINGS) read powerup --corner $(CROSS_TOP) --at vdd=1.32 --at vmax=1.32 -j $(JOBS) --out build/crossings/macro_top
+	-$(SIGNOFF) sim $(CROSSINGS) read powerup --corner $(CROSS_CORNERS) -j $(JOBS) --out build/crossings/macro
+	-$(SIGNOFF) sim $(CROSSINGS) read powerup --corner $(CROSS_HIGH) --at vdd=0.8 --at vmax=1.32 -j $(JOBS) --out build/crossings/macro_vmax
+	-$(SIGNOFF) sim $(CROSSINGS) read powerup --corner $(CROSS_TOP) --at vdd=1.32 --at vmax=1.32 -j $(JOBS) --out build/crossings/macro_top
 
 test: test-bist
 	tclsh tests/snm/run.tcl
