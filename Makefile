@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/lipdualsupplysram.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all sim-typ corners margins crossings crossings-macro test clean
+.PHONY: all sim-typ corners margins crossings crossings-mismatch crossings-macro test clean
 
 all: bist
 
@@ -51,6 +51,12 @@ crossings:
 	tclsh scripts/samples.tcl build/crossings/offset_vmax offset offset_mv 30
 	$(SIGNOFF) sim $(CROSSINGS) offset --corner $(CROSS_TOP) --at vdd=1.32 --at vmax=1.32 --samples 30 -j $(JOBS) --out build/crossings/offset_top
 	tclsh scripts/samples.tcl build/crossings/offset_top offset offset_mv 30
+
+# bitcell benches at every crossing with their rows' 30 samples
+crossings-mismatch:
+	$(SIGNOFF) sim $(CROSSINGS) snm wm --corner $(CROSS_CORNERS) --samples 30 -j $(JOBS) --out build/crossings/mm_cells
+	$(SIGNOFF) sim $(CROSSINGS) snm wm --corner $(CROSS_HIGH) --at vdd=0.8 --at vmax=1.32 --samples 30 -j $(JOBS) --out build/crossings/mm_vmax
+	$(SIGNOFF) sim $(CROSSINGS) snm wm --corner $(CROSS_TOP) --at vdd=1.32 --at vmax=1.32 --samples 30 -j $(JOBS) --out build/crossings/mm_top
 
 # whole-macro benches at every crossing: read for the periphery, powerup for the Va detector
 # At the new corners the read bench runs every condition of its rows. Errors are ignored so that

@@ -90,6 +90,32 @@ Each figure below is from one run on the schematic, made by the command in the l
 
 No bitcell or sense-amplifier row is missed at any crossing. The lowest figure is the read SNM at ff_wcs, Va = Vmax = 1.32 V (90.4 mV without mismatch). The bitcell bench holds no resistor or capacitor, so ff_wcs and ss_bcs give exactly the figures of ff_hot and ss_cold, and that case is the read_snm_top_1v32 row at ff_hot (mean - 3 sigma 31.6 mV in CI's 30 samples, 35.0 mV in 300). The offset bench feeds the latch through kit poly resistors and loads the bitlines with MIM capacitors, but every sample at ff_wcs and ss_bcs gave the offset of the same sample at ff_hot and ss_cold, so the passive corners move the flip point by less than the search's 0.29 mV step. Vmax reaches the offset bench only through the column cell, whose word line is low, and at Vmax 1.32 V every sample again gave its offset at Vmax 1.08 V.
 
+### With mismatch
+
+The bitcell rows were also run with their 30 fixed-seed samples at every crossing (`make crossings-mismatch`, which ran as the three commands C9 to C11 with `-j 1`). Every row is met, and ff_wcs and ss_bcs repeat the figures of ff_hot and ss_cold. The figures are mean - 3 sigma in mV.
+
+| Crossing | read_snm (at least 120) | read_snm_top_1v08 (at least 30) | read_snm_top_1v32 (at least 30) | write_margin (at least 100) | Command |
+|---|---|---|---|---|---|
+| ss_hot | 261.8 | 134.8 | 134.3 | 465.6 | C9 |
+| ff_cold | 252.3 | 125.0 | 117.2 | 477.5 | C9 |
+| ff_wcs | 172.2 | 50.5 | 31.6 | 564.2 | C9 |
+| ss_bcs | 323.7 | 191.3 | 201.7 | 386.1 | C9 |
+| ss_cold, Va 0.8 V, Vmax 1.32 V | 435.0 | | | 636.3 | C10 |
+| ff_hot, Va 0.8 V, Vmax 1.32 V | 247.1 | | | 815.3 | C10 |
+| sf_cold, Va 0.8 V, Vmax 1.32 V | 418.2 | | | 639.2 | C10 |
+| fs_hot, Va 0.8 V, Vmax 1.32 V | 266.1 | | | 815.6 | C10 |
+| ss_cold, Va = Vmax = 1.32 V | | | 201.7 | 440.9 | C11 |
+
+| Command | What was run |
+|---|---|
+| C9 | `signoff sim crossings/lipdualsupplysram_crossings.toml snm wm --corner ss_hot,ff_cold,ff_wcs,ss_bcs --samples 30 -j 1 --out build/crossings/mm_cells` |
+| C10 | `signoff sim crossings/lipdualsupplysram_crossings.toml snm wm --corner ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.8 --at vmax=1.32 --samples 30 -j 1 --out build/crossings/mm_vmax` |
+| C11 | `signoff sim crossings/lipdualsupplysram_crossings.toml snm wm --corner ss_cold --at vdd=1.32 --at vmax=1.32 --samples 30 -j 1 --out build/crossings/mm_top` |
+
+### Run time
+
+`make crossings JOBS=2` took 1155 s of wall time and 2208 s of CPU time, nearly all of it in the 270 offset runs of about 8 s each. In that run its first command was still an earlier form without `--at`, and C1 to C3 were run by hand afterwards, in a few seconds each.
+
 ## Whole-macro benches
 
 The read and powerup benches have not been run at the crossings. They will run on the final circuit with `make crossings-macro`, which runs the read bench at every condition of its rows at the four new corners (five runs a corner), the read bench with TM_NOASSIST at 0 and 1 at Va 0.8 V, Vmax 1.32 V and at Va = Vmax = 1.32 V, and the powerup bench at every crossing.
