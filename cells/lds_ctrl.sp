@@ -162,16 +162,20 @@ XWENA WLENB TR  WEM  VSS  sg13_lv_nmos w=3.0u l=0.13u ad=1.02p as=0.57p pd=6.68u
 XWENB WEM   AH  VSS  VSS  sg13_lv_nmos w=3.0u l=0.13u ad=0.57p as=1.02p pd=3.38u ps=6.68u
 
 * dummy row
-* the same driver and load as a real row on VWL, always selected; its fall at mid-swing,
-* four stages ahead of precharge, marks the real word lines as off
-XDR2 VSS WLENB RST DWL VWL VA VSS lds_wldrv
+* the same driver and load as a real row, always selected and fed from Va, so that it takes
+* no charge from VWL; its fall at mid-swing, four stages ahead of precharge, marks the real
+* word lines as off. Fed from VWL, with the replica cell on it, it stopped the power-up run at
+* ss, -40 C and sf, -40 C with a time step too small as Va ramped.
+XDR2 VSS WLENB RST DWL VA VA VSS lds_wldrv
 XDRC VSS DWL VSS VSS sg13_lv_nmos w=5.8u l=0.13u ad=1.97p as=1.97p pd=12.5u ps=12.5u
 XDS1 DWL DWLN VA VSS lds_ctrl_inv
 
 * replica cell
 * devices of lds_bitcell on the dummy row and the write-bitline replica, on Va as a written
-* cell is; its Va-side access device has no bitline, so a read leaves it alone and a write
-* flips it a little later than a real cell; it is reset to RQ high while the window is shut
+* cell is, reset to RQ high while the window is shut. Its word line is at Va, so below the
+* top of the Va range it flips later than a boosted cell and the write's word line is longer
+* than it needs to be. The access device on the RQB side has no bitline, so a read leaves
+* the cell alone; it stays for its load on RQB.
 XQDL RQ  RQB VSS VSS  sg13_lv_nmos w=0.25u l=0.13u ad=0.057p as=0.057p pd=0.48u ps=0.48u
 XQDR RQB RQ  VSS VSS  sg13_lv_nmos w=0.25u l=0.13u ad=0.057p as=0.057p pd=0.48u ps=0.48u
 XQUL RQ  RQB VA  VMAX sg13_lv_pmos w=0.15u l=0.50u ad=0.114p as=0.057p pd=1.21u ps=0.53u

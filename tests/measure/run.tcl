@@ -101,6 +101,10 @@ set read_early {
     vmc_gap_mv {20.0 0.1} vwl_gap_mv {25.0 0.1} assist_gap_mv {25.0 0.1} lead_ns {0.440 0.005}
     write_pulse_ns {3.890 0.005}
 }
+set wake_clean {
+    errors {0 0} vwl_standby_mv {800.0 0.1}
+    read_gap_mv {20.0 0.1} write_gap_mv {25.0 0.1} assist_gap_mv {25.0 0.1} written_bl_mv {35.0 0.1}
+}
 set march_clean {
     bit_errors {0 0} assist_misses {0 0} assist_gap_mv {25.0 0.1} done {1 0}
     energy_pj {14.000 0.01} errors {0 0}
@@ -166,6 +170,15 @@ set table [list \
     measure_march_no_ce.sp error {&tce: no such variable} {} \
     measure_march_no_rst.sp error {no such vector as 'v\(rstin\)'} {} \
     measure_march_no_pwr.sp error {no such vector as 'v\(pwr\)'} {} \
+    measure_wake_clean.sp clean $wake_clean {} \
+    measure_wake_swapped.sp clean [dict merge $wake_clean {
+        read_gap_mv {30.0 0.1} write_gap_mv {15.0 0.1} assist_gap_mv {30.0 0.1} written_bl_mv {40.0 0.1}
+    }] {} \
+    measure_wake_bad_bits.sp clean [dict merge $wake_clean {errors {3 0}}] {} \
+    measure_wake_no_wordline.sp search [dict merge $wake_clean {
+        read_gap_mv {9999 0} assist_gap_mv {9999 0}
+    }] {} \
+    measure_wake_no_vwl.sp error {no such vector as v\(xmac\.vwl\)} {} \
 ]
 
 # Every stand-in deck must be listed

@@ -22,6 +22,33 @@ lipdualsupplysram is a 256-bit (16 words of 16 bits) single-port SRAM hard macro
    lds_vadet (on VMAX) holds the selectors on VA and the word lines low until Va is present
 ```
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | The rising edge starts an access. A read senses at the falling edge, so the high time sets the read access. |
+| CE | in | Access enable, registered at the rising edge. A rising edge with CE low puts the macro in standby. |
+| WE | in | 1 writes D, 0 reads into Q. Registered at the rising edge. |
+| A[3:0] | in | Word address, registered at the rising edge. |
+| D[15:0] | in | Write data, registered at the rising edge. |
+| Q[15:0] | out | Read data. Q changes only on a read and holds through writes, idle cycles and standby. |
+| TM_NOASSIST | in | 1 keeps the cell supply and the word line at Va (test mode). Registered, and static during a test. |
+| VA, VMAX, VSS | supply | Variable supply (0.8 V to Vmax), fixed supply (1.08 V to 1.32 V), ground. Vmax comes up first and goes down last. |
+
+Inputs are set up before the rising edge and held for 1 ns after it. Standby is entered by a rising clock edge with CE low, after which the clock can be held low or keep running. In standby precharge stays on, every word line is low, the cell supplies and VWL sit at Va and Q keeps its data. No node of the macro floats in standby, so it is left by the next rising edge with CE high, which is an ordinary access with no wake-up cycle.
+
+## Clock
+
+The clock's period and high time at each Va are set once, in benches/clock.inc, and every bench that clocks the macro takes them from there.
+
+| Va | Period | High time |
+|---|---|---|
+| 1.0 V to Vmax | 6 ns | 2.6 ns |
+| 0.75 V to 1.0 V | 14 ns | 7 ns |
+| below 0.75 V (stretch) | 24 ns | 14 ns |
+
+The sense amplifiers fire at the falling edge. The assist selects and the replica rail start from the clock pin itself, with the read and write decoded from the input registers' masters, and a write's word line ends when a replica cell on the dummy row has been written, with a backstop from the sense delay chain, not at the falling edge. The high time therefore has to cover the read alone.
+
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and from one run: the

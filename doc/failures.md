@@ -79,3 +79,6 @@ With the assist selects and the replica started from the clock pin, the word-lin
 
 ## Late write drive at Va 0.8 V
 At ss, -40 C, Va 0.8 V the first write's row enable rose 5.5 ns after the clock and its word line 6.8 ns after it, against a 7 ns high time (hand run). The write drive and the row enable took WR from its slave latch, which settles about 1.5 ns after the clock at that corner and starts the run at mid-level. Both now take WR from the master decode, which is ready with the clock edge, and the slave only holds the write drive once the clock has fallen. The write drive still starts with the window, as the precharge turns off.
+
+## Periphery leakage after assembly
+The assembled macro leaked 5.73 nA a bit at ff, 105 C, Va = Vmax = 1.32 V, with 923 nA in the periphery against about 225 nA that the cells leave (leak bench). A per-block split of the landed circuit gave 446 nA in lds_ctrl, 150 nA in the word-line drivers, 91 nA in the sense amplifiers, 87 nA in the precharge and write drivers, 71 nA in the two supply selectors and 69 nA in the row decoder (per-block leakage bench, run on a variant of the macro that is not part of this design). Most of it is single off devices with the whole supply across them. Three device-level attempts were measured on that variant: write data gates on a write data supply that is low unless a write is registered, stacked register pull-downs with 0.25 um pull-ups and 0.25 um decoder pull-ups gave 5.17 nA a bit; a stacked pull-down in the word-line shifter as well gave 5.08 nA (periphery 757 nA); with the registers back at their landed sizing, 5.46 nA (periphery 855 nA). With the stacked registers the power-down run at ss, -40 C stopped with a time step too small 16 ns into its preset start, and with the write data supply and decoder change the power-up run at ss, -40 C stopped at 11.9 us, where the landed circuit runs through (hand runs). None of the three was kept, because each saved at most a tenth of the excess and broke a supply-ramp run. The rest is spread over control, supply selectors, word-line drivers and sense amplifiers, and only standby gating of the periphery reaches 225 nA.
