@@ -87,8 +87,8 @@ specification's own.
    * - DR-8
      - The 1.08 V access budget left out CLK fall to SAE.
      - medium
-     - Access is the high time, CLK fall to SAE and SAE to Q; SAE is two gates
-       after the clock input.
+     - Access is the high time, CLK fall to SAE and SAE to Q; SAE is three gates
+       after the clock pin.
      - ``access_1v08`` at every corner, with ``split_mv`` printed beside it.
    * - DR-9
      - A slow write driver leaves the written bitline at 0.3 V when the word line
@@ -144,7 +144,12 @@ specification's own.
      - Shorten the clock-to-word-line and falling-clock-to-SAE paths, and end the
        write's word line on its own completion rather than on the falling clock, so
        that the high time can be cut. The schematic target is 3.6 ns, to leave room
-       for extraction. Not built yet. ``access_1v08`` stands on the pending list.
+       for extraction. Built: the assist selects and the replica start from the clock
+       pin with RD and WR decoded from the register masters, SAE is three gates from
+       the falling clock, a write's word line ends when a replica cell on the dummy
+       row has been written (latched done, backstop from the sense delay chain), and
+       the high time at Va 1.08 V is 2.6 ns. The read bench gave 3.56 ns at ss_cold
+       (``signoff sim`` of the read bench on the schematic).
      - ``access_1v08`` at every corner, with the access timeline at ss_cold in the
        closing note. Every timing row of the read bench must still be met:
        ``access_0v8``, ``sense_split``, project rows ``written_bitline``,
@@ -158,8 +163,9 @@ specification's own.
        at 1.08 V (review runs on commit 2925bf8). No row held these figures, so
        narrower pull-downs for hold leakage could take them below zero unseen.
      - high
-     - A project row on the read SNM at Va = Vmax. Not in the configuration yet.
-     - Project row ``read_snm_top``: the snm bench at Va = Vmax = 1.08 V and 1.32 V,
+     - A project row on the read SNM at Va = Vmax. Built as two rows, one for each
+       supply, because ``at`` takes every combination of its lists.
+     - Project rows ``read_snm_top_1v08`` and ``read_snm_top_1v32``: the snm bench at Va = Vmax = 1.08 V and 1.32 V,
        every corner, 30 samples, mean - 3 sigma at least 30 mV, which keeps mean -
        4.5 sigma above zero for 256 cells.
    * - DR-16
@@ -183,7 +189,7 @@ specification's own.
      - The 0.7 V stretch row runs at ss_cold alone, where it fails, and the Va
        shmoo records the rest of the range, so that seven March runs make one
        wave. The row is changed in the locked limits. ``make shmoo`` is not built
-       yet, and CI has not been timed since the change.
+       yet.
      - CI under 45 min (``ci_time`` on the pending list), with the CPU time of
        each bench and of the whole run under Run time in the README.
    * - DR-18
@@ -197,10 +203,14 @@ specification's own.
      - Bring lds_ctrl to about 120 nA before the rest: gate the drivers whose
        outputs rest low with a header and a small ungated keeper, or lengthen and
        stack their off devices, and stack the off paths of the registers. Not
-       built yet.
-     - The leak bench with a per-block table in which lds_ctrl has its own line,
-       before and after the change. The leak bench prints ``cell_na`` and
-       ``periphery_na`` only, and the per-block figures are not built yet.
+       built. Three device-level attempts (write data gates on a write data supply,
+       stacked registers, longer decoder pull-ups, a stacked shifter pull-down) gave
+       5.08 to 5.46 nA a bit on a variant of the macro and broke the ss_cold supply-ramp
+       runs, so none was kept; only standby gating reaches the limit
+       (``hold_leakage`` and ``standby_gating`` on the pending list).
+     - The leak bench. A per-block leakage bench was run on the landed design and on
+       that variant only (figures in the README); this design has no per-block
+       figure yet (``leak_blocks_bench`` on the pending list).
    * - DR-19
      - A floated VWL has no defined level. With both switches off it settles
        where the Vmax switch's off-current meets the drivers' NMOS leakage, about
@@ -213,12 +223,16 @@ specification's own.
      - high
      - Keep the VA switch of the VWL selector on in standby. If VWL must float,
        leave standby from the CE master ahead of the edge, with a stated wake setup
-       time, and hold the word-line enable until VWL itself is at its level. Not
-       built, since standby gating as a whole is not built yet (``standby_gating``
-       on the pending list).
+       time, and hold the word-line enable until VWL itself is at its level. Met
+       while no gating exists: VWL stays on Va in standby through the VA switch of
+       its selector.
      - Project row ``standby_wake`` with VWL preset by ``.ic`` to VSS and to Vmax,
        TM_NOASSIST at 0 and 1, printing ``vwl_gap_mv``, ``noassist_gap_mv`` and the
-       read-back of the whole row. Not written yet.
+       read-back of the whole row. The row is built on the wake bench (a word
+       written, standby entered by a rising clock with CE low, the word read, another
+       written and read, at every corner, Va 0.8 V and 1.08 V, TM_NOASSIST 0 and 1),
+       which prints VWL's standby level and the first accesses' gaps; with no node
+       floating, it has no presets of floated nodes.
    * - DR-20
      - A write end timed from the write-bitline replica races the interlock. The
        replica is on Va and most of the word line's path on Vmax, so a replica
@@ -230,8 +244,10 @@ specification's own.
      - Time the write end from the rise of the dummy word line, with the dummy row
        on VWL carrying a replica cell. Latch the done until the access window
        closes, and keep a backstop that ends the word line before the next access.
-       Not built yet. The write's word line still ends two stages after the falling
-       clock.
+       Built, except that the dummy row runs from Va: fed from VWL, with the replica
+       cell on it, the power-up run stopped with a time step too small at ss_cold and
+       sf_cold. The replica therefore flips later than a boosted cell below the top of
+       the Va range (``write_end_vwl`` on the pending list).
      - Read bench figure ``write_pulse_ns``: the shorter of the two writes' times
        of the far row's word line above 90% of its target. Project rows
        ``write_pulse_1v08`` (Va = Vmax = 1.08 V) and ``write_pulse_1v32`` (Va 0.8 V,
@@ -252,11 +268,12 @@ specification's own.
      - medium
      - Leave the sense latch off the footer. Force both data gates of the write
        driver low in standby rather than footing it, or give the replica the same
-       footer. Not built (standby gating is not built yet).
+       footer. No footer is built, so neither case arises.
      - Project row ``written_bitline`` at ss_cold and sf_cold, 0.8 V and 1.08 V,
        taken on the first write after standby, and ``access_1v08`` with the gating
        in place. The read bench has no standby ahead of its first write yet, so
-       ``written_bitline`` covers writes from the active state only.
+       ``written_bitline`` covers writes from the active state only. The wake bench
+       prints the written bitline of the first write after standby.
    * - DR-22
      - A 1 us standby cannot reach the gated state. VWL (about 450 fF) and the
        footer nodes (100 to 150 fF) move about 0.1 V in 1 us at ff_hot and well
@@ -265,10 +282,10 @@ specification's own.
      - medium
      - Start the wake from the standby state at both ends of its range: ``.ic``
        presets of every floated node, with the transient used only to enter
-       standby. Not built yet.
-     - Project row ``standby_wake`` in both forms (each floated node preset low,
-       then high) at every corner, printing each floated node's level and the
-       first access's gaps, written bitline and split. Not written yet.
+       standby. Not needed while no node floats in standby; it comes with the
+       standby gating.
+     - Project row ``standby_wake`` at every corner, printing VWL's standby level
+       and the first access's gaps and written bitline.
 
 Changes to the plan
 -------------------
@@ -302,13 +319,32 @@ had a review of their own by reviewers outside the design.
        and pulled down by a copy of their write stack, is below half of Va.
      - With Vmax 1.32 V the word line rose before the written bitline was low.
      - ``written_bitline`` at Vmax 1.08 V and 1.32 V.
-   * - The sense enable has a three-stage driver ending in 30/8 um, and the access window is
-       held while SAE is on its way to the columns.
+   * - The sense enable is a NAND of the first clock inverter and the read (combined with
+       the end of the pulse ahead of the edge) driving a 30/8 um output stage, and the
+       access window is held while SAE is on its way to the columns.
      - The sense amplifiers load SAE with 240 fF; with a weaker driver precharge could start
        while the isolation pairs were still open.
      - ``read_errors``, ``sense_split``.
    * - The bench period at Va 0.8 V is 14 ns (7 ns high), and the high time at Va 1.08 V
-       is 3 ns.
+       is 2.6 ns, set once in benches/clock.inc.
      - At ss, -40 C, Va 0.8 V the 5 ns low phase did not hold the word-line fall, precharge
-       and the rail's return; at Va 1.08 V the word line needs 2.7 ns.
+       and the rail's return; at Va 1.08 V the word line rises 2.07 ns after the clock.
      - ``read``, ``march``.
+   * - The assist selects and the replica rail are set by the clock pin itself, with RD and
+       WR decoded from the register masters, and held by the window with the slaves.
+     - The interlock path took 2 ns of the 2.72 ns from clock to word line at ss, -40 C,
+       Va = Vmax = 1.08 V (DR-14); four gates fewer bring the word line to 2.07 ns.
+     - ``access_1v08``, ``interlock_lead``, ``assist_settled``.
+   * - A write's word line is held past the falling clock and ends when a replica cell on
+       the dummy row, written through the write-bitline replica, has flipped; the done is
+       latched until the window shuts, and the sense delay chain ends the word line as a
+       backstop. The dummy row runs from Va.
+     - The write must not set the high time (DR-14, DR-20). Fed from VWL, the dummy row
+       with its replica cell stopped the power-up run at the cold corners.
+     - ``write_pulse_1v08``, ``write_pulse_1v32``, ``march``.
+   * - The row enable comes from the window, two gates after the access phase, and takes
+       WR from its master.
+     - With the faster word-line enable a row enabled ahead of the address slaves selected
+       the last row for a moment at ss, -40 C, Va 0.8 V, and a slave WR started the first
+       write's row select 5.5 ns after the clock.
+     - ``read_errors``, ``written_bitline``, ``march``.

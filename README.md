@@ -90,6 +90,47 @@ Rows of the project's own (design review cases), same run:
 | powerdown | highest word line with Va ramped down first | 100 mV | 68 mV (tt) | met |
 | standby_data | cells that lost data in the leakage run | 0 | 0 | met |
 
+### Access at Va = Vmax = 1.08 V
+
+The read access is the clock's high time, the falling clock to SAE and SAE to Q. At ss_cold, Va = Vmax = 1.08 V the read bench gives the timeline below (hand run of the deck that `signoff sim` wrote, with waveforms saved, on the design before its dummy row moved from VWL to Va, which at Va = Vmax feed it at the same level).
+
+| Step | Time |
+|---|---|
+| clock to assist select | 0.07 ns |
+| clock to replica rail at mid-swing | 1.33 ns |
+| clock to word line at 10% | 2.07 ns |
+| clock high time | 2.60 ns |
+| falling clock to SAE | 0.43 ns |
+| SAE to Q at half Va | 0.49 ns |
+| clock to Q | 3.53 ns |
+
+The worst read of the bench, back-to-back reads included, is 3.56 ns on this design (`signoff sim` of the read bench at ss_cold). A write's word line rises at the same time and stays up past the falling clock until the replica cell is written, and falls through half its swing 3.86 ns after the clock at that corner.
+
+### Hold leakage
+
+The leak bench enters standby as a user does, with one rising clock while CE is low, and averages both supplies over 40 us to 50 us at ff_hot, Va = Vmax = 1.32 V. The cells take 2.12 nA a bit, 543 nA in all, which leaves 225 nA for the periphery. The table gives each block's share from a per-block leakage bench that gives every block its own supplies. It was run on the landed design and on a variant with three device-level changes (write data gates on a write data supply that is low unless a write is registered, stacked register pull-downs with 0.25 um pull-ups, 0.25 um decoder pull-ups and a stacked shifter pull-down). The variant broke the power-up or power-down run at ss_cold, so none of its changes is in this design, and this design has no per-block figure yet.
+
+| Block | Landed design (nA) | Variant (nA) |
+|---|---|---|
+| cells (256) | 544.7 | 544.7 |
+| column rail switches (16) | 3.5 | 3.5 |
+| precharge and write drivers (16) | 86.6 | 46.7 |
+| sense and output stages (16) | 90.6 | 90.6 |
+| row decoder | 69.4 | 37.3 |
+| word-line drivers (16) | 150.2 | 136.3 |
+| control (lds_ctrl) | 445.6 | 352.7 |
+| Va-present detector | 16.4 | 16.4 |
+| VMC and VWL supply selectors | 71.1 | 71.1 |
+| VWL rail switches (4) | 0.9 | 0.9 |
+| periphery | 934.3 | 755.4 |
+| per bit, both supplies | 5.78 | 5.08 |
+
+Only standby gating of the periphery reaches the 225 nA, and it is not built (hold_leakage and standby_gating on the pending list).
+
+### Margins and crossings
+
+`make margins` runs the cell and sense benches with 300 fixed-seed samples at the two worst corners of each. The lowest mean - 3 sigma is 176.4 mV for the assisted read SNM (ff_hot, limit 120 mV), 35.0 mV for the read SNM at Va = Vmax = 1.32 V (ff_hot, limit 30 mV) and 391.1 mV for the write margin (ss_cold, limit 100 mV), and the largest offset sigma is 7.26 mV (ss_cold). The run took 1944 s of wall time and 5647 s of CPU time on three jobs. The margins record in doc/ gives every figure with its command. The crossings record in doc/ gives the bitcell and sense benches at the corners and supplies that the specification's ranges allow beyond the locked corners. Every row is met there. The whole-macro benches have not been run at the crossings yet.
+
 ### Run time
 
 One whole-macro March run alone (`signoff sim` with one job, ss_cold, Vmax 1.08 V) takes
@@ -119,7 +160,10 @@ make test
 |---|---|
 | sim-typ | whole macro through March C- at tt, Va 0.8 V, Vmax 1.2 V |
 | corners | every transistor bench at every corner of its rows, without mismatch |
-| margins | read SNM and write margin at ff_hot and ss_cold, sense offset at ss_cold, 300 samples each |
+| margins | read SNM (Va 0.8 V and Va = Vmax) at ff_hot and fs_hot, write margin and sense offset at ss_cold and sf_cold, 300 samples each |
+| crossings | bitcell benches without mismatch and the sense offset with 30 samples, at the crossings of the specification's ranges |
+| crossings-mismatch | bitcell rows with 30 samples at the crossings |
+| crossings-macro | read and powerup benches at the crossings |
 | bist | the co-simulation library of the March C- controller (Verilator, through ngspice's vlnggen) |
 | test | the BIST testbench, the co-simulation smoke decks and the measurement-code tests |
 
@@ -128,8 +172,10 @@ make test
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; lds_column and lds_macro are the levels above |
-| benches/ | ngspice testbenches, their presets and the SNM post script |
+| benches/ | ngspice testbenches, their presets, the bench clock and the SNM post script |
+| crossings/ | the configuration of the crossing corners, for `signoff sim` only |
+| scripts/ | the cell preset writer and the sample table script |
 | rtl/ | the March C- controller and its co-simulation wrapper |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests; tests/cases holds their inputs |
-| doc/ | the design review and the design failures |
+| doc/ | the design review, the design failures, the margins record and the crossings record |

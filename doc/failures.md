@@ -82,3 +82,9 @@ At ss, -40 C, Va 0.8 V the first write's row enable rose 5.5 ns after the clock 
 
 ## Periphery leakage after assembly
 The assembled macro leaked 5.73 nA a bit at ff, 105 C, Va = Vmax = 1.32 V, with 923 nA in the periphery against about 225 nA that the cells leave (leak bench). A per-block split of the landed circuit gave 446 nA in lds_ctrl, 150 nA in the word-line drivers, 91 nA in the sense amplifiers, 87 nA in the precharge and write drivers, 71 nA in the two supply selectors and 69 nA in the row decoder (per-block leakage bench, run on a variant of the macro that is not part of this design). Most of it is single off devices with the whole supply across them. Three device-level attempts were measured on that variant: write data gates on a write data supply that is low unless a write is registered, stacked register pull-downs with 0.25 um pull-ups and 0.25 um decoder pull-ups gave 5.17 nA a bit; a stacked pull-down in the word-line shifter as well gave 5.08 nA (periphery 757 nA); with the registers back at their landed sizing, 5.46 nA (periphery 855 nA). With the stacked registers the power-down run at ss, -40 C stopped with a time step too small 16 ns into its preset start, and with the write data supply and decoder change the power-up run at ss, -40 C stopped at 11.9 us, where the landed circuit runs through (hand runs). None of the three was kept, because each saved at most a tenth of the excess and broke a supply-ramp run. The rest is spread over control, supply selectors, word-line drivers and sense amplifiers, and only standby gating of the periphery reaches 225 nA.
+
+## Read access at Va = Vmax = 1.08 V
+The landed macro took 4.59 ns from the clock to valid Q at ss, -40 C, Va = Vmax = 1.08 V, against 4 ns: a 3.3 ns high time, 0.81 ns from the falling clock to SAE and 0.38 ns from SAE to Q (read bench in the CI run of an earlier submission). The high time could not shrink, because the word line rose 2.72 ns after the clock and a write's word line ended with the falling clock (a 2.6 ns high time lost 32 bits, hand runs). The attempts, each a `signoff sim` of the read bench at ss_cold:
+1. The assist selects and the replica set by the clock pin with the decoded register masters, SAE three gates after the falling clock, a stronger replica trip, same high time: 4.20 ns, with the word line at 10% 1.99 ns after the clock.
+2. As 1 with a 2.6 ns high time at Va of 1.0 V and above: 3.50 ns, 0 errors, split 808 mV, but reads of the wrong row at Va 0.8 V (see the entry on the wrong row).
+3. As 2 with the write's word line ended by a replica cell on the dummy row, the row enable from the window and WR from its master: 3.56 ns at ss_cold, and 3.33 ns to 3.50 ns at the other four corners, every read-bench row met. At ss_cold the word line reaches 10% 2.07 ns after the clock, SAE follows the falling clock by 0.43 ns and Q follows SAE by 0.49 ns.
