@@ -20,7 +20,8 @@ end
 let last = length(time) - 1
 let bit_errors = err0[last] + 2*err1[last] + 4*err2[last] + 8*err3[last] + 16*err4[last] + 32*err5[last]
 + + 64*err6[last] + 128*err7[last] + 256*err8[last] + 512*err9[last] + 1024*err10[last]
-let done = donelev[last]
+* the controller's digital done node is also a vector named done, so the level takes another name
+let done_level = donelev[last]
 
 * first access: the first rising clock with CE high after the controller's reset is released;
 * CE can cross half Va in the first picoseconds of the start, before the controller drives it
@@ -78,7 +79,7 @@ let energy_pj = 1e12*esum/160
 * failing reads. Done counts only at a clean high level, because the bridge gives 0.5 for an
 * unknown output.
 let done_missing = 0
-if done < 0.75
+if done_level < 0.75
   let done_missing = 2048
 end
 let errors = bit_errors + misses + done_missing
@@ -86,7 +87,7 @@ let gap_mv = 1000*worst_gap
 echo "bit_errors = $&bit_errors"
 echo "assist_misses = $&misses"
 echo "assist_gap_mv = $&gap_mv"
-echo "done = $&done"
+echo "done = $&done_level"
 echo "energy_pj = $&energy_pj"
 echo "errors = $&errors"
 .endc

@@ -34,7 +34,14 @@ VERR7 err7 0 0
 VERR8 err8 0 0
 VERR9 err9 0 0
 VERR10 err10 0 0
-VDONE donelev 0 pwl(0 0 {access(160,0.3n)} 0 {access(160,0.35n)} 1)
+* done passes through a digital node named done, as in the bench, whose vector must not
+* be taken for the measurement's own
+VDONE donea 0 pwl(0 0 {access(160,0.3n)} 0 {access(160,0.35n)} 1)
+adone [donea] [done] done_in
+adonelev [done] [donelev] done_out
+.model done_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
+.model done_out dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=50p t_fall=50p
+RDONE donelev 0 1meg
 
 * Highest word line, Va on reads and Vmax on writes
 VWLA wla 0 pulse(0 {vdd} {access(0,1.5n)} 0.8n 0.5n 5n {per} 160)

@@ -88,3 +88,6 @@ The landed macro took 4.59 ns from the clock to valid Q at ss, -40 C, Va = Vmax 
 1. The assist selects and the replica set by the clock pin with the decoded register masters, SAE three gates after the falling clock, a stronger replica trip, same high time: 4.20 ns, with the word line at 10% 1.99 ns after the clock.
 2. As 1 with a 2.6 ns high time at Va of 1.0 V and above: 3.50 ns, 0 errors, split 808 mV, but reads of the wrong row at Va 0.8 V (see the entry on the wrong row).
 3. As 2 with the write's word line ended by a replica cell on the dummy row, the row enable from the window and WR from its master: 3.56 ns at ss_cold, and 3.33 ns to 3.50 ns at the other four corners, every read-bench row met. At ss_cold the word line reaches 10% 2.07 ns after the clock, SAE follows the falling clock by 0.43 ns and Q follows SAE by 0.49 ns.
+
+## March errors from a missing done that was there
+The first CI run with the done gate counted 2048 errors at every corner, with no bit error, no assist miss and the controller done (CI run of this submission, stopped early). The measurement kept the done level in a vector named done, and the bench already has a digital node of that name, so `$&done` gave that node's four-value vector and the comparison read its first value, 0. The level now has a name of its own, and the stand-in decks pass done through a digital node named done, as the bench does; with the old code they gave 2048.
