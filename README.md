@@ -51,43 +51,36 @@ The sense amplifiers fire at the falling edge. The assist selects and the replic
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from one run: the
-`signoff run` inside `bash .ci/run` on a clean clone of commit 912d92b, which ended in SIGNOFF OPEN after
-63 min of wall time on eight cores (ngspice, IHP SG13G2 corners tt, ss_cold, ff_hot, sf_cold, fs_hot).
-"Worst" is the worst over every corner and condition that the row names. A sampled row takes its
-statistic over 30 fixed-seed mismatch samples at each of the five corners.
+Every figure below is from the schematic (no block is drawn yet) and from the `signoff run` inside `bash .ci/run` on a clean clone of the commit that introduced the present control block (the final CI run of this submission), which ended in SIGNOFF FAIL after 3096 s on eight cores because of the items that now stand on the pending list. "Worst" is the worst over every corner and condition that the row names. A sampled row takes its statistic over 30 fixed-seed mismatch samples at each of the five corners.
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
 | march_typ | bit errors over March C-, tt, Va 0.8 V, Vmax 1.2 V | 0 | 0 | met |
-| march | bit errors over March C-, Va 0.8 V, Vmax 1.08 V | 0 | 0 at all five corners | met |
-| march_0v7 | bit errors over March C-, Va 0.7 V, Vmax 1.08 V (stretch) | 0 | 632 at ss_cold, 0 at the other four corners | not met at ss_cold (stretch, gates nothing), listed |
-| energy | energy per access over March C-, tt, Va 0.8 V, Vmax 1.2 V | 2 pJ | 1.67 pJ | met |
-| access_1v08 | clock to valid Q, Va = Vmax = 1.08 V | 4 ns | 4.59 ns (ss_cold), 4.27 ns at best (ff_hot) | not met, pending |
-| access_0v8 | clock to valid Q, Va 0.8 V, Vmax 1.08 V | 20 ns | 11.10 ns (ss_cold) | met |
-| sense_split | bitline split at SAE, Va 0.8 V | at least 20 mV | 765 mV (ss_cold) | met |
-| sense_offset | sense amplifier offset sigma | 130 mV | 6.0 mV (ss_cold), 5.8 mV at best | met |
-| read_snm | assisted read SNM, mean - 3 sigma | at least 120 mV | 172 mV (ff_hot) | met |
-| write_margin | Vmax minus the flipping word-line level, mean - 3 sigma | at least 100 mV | 386 mV (ss_cold) | met |
-| hold_leakage | hold leakage a bit, ff_hot, 1.32 V | 3 nA | 5.73 nA (cells 2.12 nA a bit, periphery 923 nA) | not met, pending |
-| powerup | highest word line over a Vmax-then-Va ramp | 100 mV | 83 mV (ss_cold) | met |
+| march | bit errors over March C-, Va 0.8 V, Vmax 1.08 V | 0 | 0 at all five corners, done reached | met |
+| march_0v7 | bit errors over March C-, Va 0.7 V, Vmax 1.08 V (stretch, ss_cold) | 0 | 0 | met |
+| energy | energy per access over March C-, tt, Va 0.8 V, Vmax 1.2 V | 2 pJ | 1.72 pJ | met |
+| access_1v08 | clock to valid Q, Va = Vmax = 1.08 V | 4 ns | 3.56 ns (ss_cold) | met |
+| access_0v8 | clock to valid Q, Va 0.8 V, Vmax 1.08 V | 20 ns | 10.11 ns (ss_cold); no value at sf_cold, where the run stopped | pending |
+| sense_split | bitline split at SAE, Va 0.8 V | at least 20 mV | 791.6 mV (fs_hot); no value at sf_cold | pending |
+| hold_leakage | hold leakage a bit, ff_hot, 1.32 V | 3 nA | 6.07 nA (cells 2.12 nA a bit, periphery 1011 nA) | not met, pending |
+| powerup | highest word line over a Vmax-then-Va ramp | 100 mV | 80.4 mV (ss_cold); the run at tt stopped | pending |
 
-The sense margin goal (split minus six sigma of offset) is 729 mV. The model, the BIST bench
-and reset test, and the flow rows have no figure yet, and stand on the pending list.
+The cell and sense rows (read_snm, write_margin, sense_offset) are met as before; the margins record gives their 300-sample figures. The model, the BIST bench and reset test, and the flow rows have no figure yet.
 
-Rows of the project's own (design review cases), same run:
+Rows of the project's own, same run, at every corner unless said:
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
-| read_errors | wrong Q bits in the read bench (both data, farthest row and column, consecutive opposite reads), Va 0.8 V and 1.08 V | 0 | 0 | met |
-| read_hold | Q changed by a later write or idle cycle | 0 | 0 | met |
-| write_back_to_back | opposite writes to adjacent rows, read back | 0 | 0 | met |
-| written_bitline | written bitline when the word line rises 10% | 50 mV | 5.1 mV (ff_hot, 1.08 V) | met |
-| assist_settled | cell or word-line supply off its target as the word line crosses 5% | 30 mV | 18.0 mV (ff_hot, Vmax 1.08 V) | met |
-| interlock_lead | rail settled within 30 mV ahead of the word line | at least 0 ns | 0.33 ns (ff_hot, Vmax 1.32 V) | met |
-| noassist_read | wrong Q bits with TM_NOASSIST at Va 0.9 V and 1.08 V | 0 | 0 at all five corners | met |
-| noassist_rails | rails off Va with TM_NOASSIST | 30 mV | 28.2 mV (fs_hot, Va 0.9 V) | met |
-| powerdown | highest word line with Va ramped down first | 100 mV | 68 mV (tt) | met |
+| read_errors, read_hold, write_back_to_back | wrong Q bits in the read bench | 0 | 0; no value at sf_cold, Va 0.8 V | pending |
+| written_bitline | written bitline when the word line rises 10% | 50 mV | 9.66 mV (ff_hot) | pending (sf_cold) |
+| assist_settled | assist rail off its target as the word line crosses 5%, Va 0.8 V | 30 mV | 9.4 mV (ff_hot, Vmax 1.32 V) | pending (sf_cold) |
+| interlock_lead | rail settled ahead of the word line | at least 0 ns | 0.67 ns (ff_hot) | pending (sf_cold) |
+| write_pulse_1v08, write_pulse_1v32 | write word line above 90% of its target | at least 0.5 ns | 0.79 ns (ff_hot, 1.08 V) | met |
+| noassist_read | wrong Q bits with TM_NOASSIST | 0 | 0 | met |
+| noassist_rails | rails off Va with TM_NOASSIST | 30 mV | 34.5 mV (ff_hot, Va 1.08 V) | not met, pending |
+| read_snm_top_1v08, read_snm_top_1v32 | read SNM at Va = Vmax, mean - 3 sigma | at least 30 mV | 31.6 mV (ff_hot, 1.32 V) | met |
+| standby_wake | a word read back after standby, then a write and a read | 0 | 0 | met |
+| powerdown | highest word line with Va ramped down first | 100 mV | 67.2 mV | met |
 | standby_data | cells that lost data in the leakage run | 0 | 0 | met |
 
 ### Access at Va = Vmax = 1.08 V
@@ -133,15 +126,7 @@ Only standby gating of the periphery reaches the 225 nA, and it is not built (ho
 
 ### Run time
 
-One whole-macro March run alone (`signoff sim` with one job, ss_cold, Vmax 1.08 V) takes
-1515 s of CPU time at Va 0.8 V and 1991 s at Va 0.7 V. CI gives every signoff run a core of
-its own: eight March runs start together, and the last three take the cores that the first
-ones free. In the clean-clone CI run of commit 352aae8 the March runs took 30 to 33 min at
-Va 0.8 V and 36 to 39 min at Va 0.7 V, and the whole CI run 69 min (4127 s), with the same
-figures as the run above. Eleven jobs sharing the eight cores (commit 912d92b) took 63 min.
-Both are over the 45 min that the plan allows (listed as `ci_time`). Nearly all of a run's
-time is device evaluation of the 2,700 transistors, about 5 Newton iterations at each of about
-100 time points a cycle. The March bench's limit is 67 min, twice its longest run alone.
+The final CI run of this submission took 3096 s (52 min) on eight cores, against the 45 min that the plan allows (listed as ci_time). Its seven whole-macro March runs start together and take 30 to 38 min each; the 25 read runs, 20 wake runs, the 750 cell and sense runs and the supply-ramp runs fill the cores around them. One March run alone at ss_cold, Va 0.8 V took 1515 s of CPU time on the landed design. The per-bench CPU totals of this run have not been extracted from its logs yet.
 
 ## Setting up
 
