@@ -307,12 +307,6 @@ XNB M1 B M2 VSS sg13_lv_nmos w=1.8u l=0.13u ad=0.342p as=0.342p pd=2.18u ps=2.18
 XNA M2 A VSS VSS sg13_lv_nmos w=1.8u l=0.13u ad=0.342p as=0.612p pd=2.18u ps=4.28u
 .ends
 
-.subckt lds_ctrl_nand2x A B Y VA VSS
-XPA Y A VA  VA  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XPB Y B VA  VA  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XNA Y A M   VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.228p pd=3.08u ps=1.58u
-XNB M B VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.228p as=0.408p pd=1.58u ps=3.08u
-.ends
 
 .subckt lds_ctrl_nor2 A B Y VA VSS
 XPA M A VA  VA  sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.228p pd=3.08u ps=1.58u
