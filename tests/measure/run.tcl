@@ -7,15 +7,7 @@ set failures 0
 set known_misses {}
 set started [clock milliseconds]
 
-proc report {name passed detail} {
-    global failures
-    if {$passed} {
-        puts "ok    $name $detail"
-    } else {
-        puts "MISS  $name $detail"
-        incr failures
-    }
-}
+source [file join $root tests report.tcl]
 
 # Check the tools
 foreach tool {ngspice timeout} {

@@ -18,15 +18,7 @@ proc run_summary {script arguments} {
     return [list $status $rows $output]
 }
 
-proc report {name passed detail} {
-    global failures
-    if {$passed} {
-        puts "ok    $name $detail"
-    } else {
-        puts "MISS  $name $detail"
-        incr failures
-    }
-}
+source [file join $root tests report.tcl]
 
 # Known answers
 # Group a rises and group b does not, so the extreme samples sit at different places in each,

@@ -17,15 +17,7 @@ proc run_post {post arguments} {
     return [list $status $figures $output]
 }
 
-proc report {name passed detail} {
-    global failures
-    if {$passed} {
-        puts "ok    $name $detail"
-    } else {
-        puts "MISS  $name $detail"
-        incr failures
-    }
-}
+source [file join $root tests report.tcl]
 
 # Known answers, in mV
 # The unequal steps must keep lobe0 and lobe1 apart, so a swapped axis or sign is caught.
