@@ -13,12 +13,19 @@ XVAD VA RST VMAX VSS lds_vadet
 * cell supply driver, shared by the switches of the 16 columns
 XVMC RDA RDAB RST GMAXC GVAC VMAX VSS lds_supsel
 
-* word-line supply selector, four switch pairs for the decoupling and the word line's charge
+* word-line supply selector
+* eight switch pairs, so that the Va side refills the decoupling while a word line rises with
+* VWL on Va; with four, VWL sat 34.5 mV below Va at the word line's 5% point at ff, 105 C,
+* Va = Vmax = 1.08 V, and the Vmax side must charge twice the decoupling in the same time
 XVWL WBA WBAB RST GMAXW GVAW VMAX VSS lds_supsel
 XVWS0 GMAXW GVAW VWL VA VMAX lds_railsw
 XVWS1 GMAXW GVAW VWL VA VMAX lds_railsw
 XVWS2 GMAXW GVAW VWL VA VMAX lds_railsw
 XVWS3 GMAXW GVAW VWL VA VMAX lds_railsw
+XVWS4 GMAXW GVAW VWL VA VMAX lds_railsw
+XVWS5 GMAXW GVAW VWL VA VMAX lds_railsw
+XVWS6 GMAXW GVAW VWL VA VMAX lds_railsw
+XVWS7 GMAXW GVAW VWL VA VMAX lds_railsw
 
 * row decoder
 XDEC AR0 AR1 AR2 AR3 ROWEN WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 VA VSS lds_rowdec

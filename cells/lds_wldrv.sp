@@ -20,10 +20,11 @@ XLPY Y X    VWL VWL sg13_lv_pmos w=0.15u l=0.50u ad=0.051p as=0.051p pd=0.98u ps
 XAPY Y SELV VWL VWL sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * local decoupling of VWL
-* sixteen of these hold VWL within 30 mV while the enable's fall couples into the selected
-* driver and its word line starts to take charge; a MIM capacitor, since a MOS gate of the
-* same value leaks 5 nA at 105 C
-XDC  VWL VSS cap_cmim w=4u l=4u
+* the selected driver's select and enable PMOS take their gate and channel charge from VWL
+* before its word line moves; sixteen of these hold the dip to about 24 mV at ff, 105 C, where
+* 4 um by 4 um left 34.5 mV; a MIM capacitor, since a MOS gate of the same value leaks 5 nA
+* at 105 C
+XDC  VWL VSS cap_cmim w=4u l=8u
 
 * reset while Va is absent
 XRX  X  RST VSS VSS sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -91,3 +91,6 @@ The landed macro took 4.59 ns from the clock to valid Q at ss, -40 C, Va = Vmax 
 
 ## March errors from a missing done that was there
 The first CI run with the done gate counted 2048 errors at every corner, with no bit error, no assist miss and the controller done (CI run of this submission, stopped early). The measurement kept the done level in a vector named done, and the bench already has a digital node of that name, so `$&done` gave that node's four-value vector and the comparison read its first value, 0. The level now has a name of its own, and the stand-in decks pass done through a digital node named done, as the bench does; with the old code they gave 2048.
+
+## Word-line supply dip with TM_NOASSIST at Va 1.08 V
+With TM_NOASSIST and Va = Vmax = 1.08 V, VWL was 34.5 mV below Va when a write's word line crossed 5% at ff, 105 C, against 30 mV (noassist_rails, read bench in the final CI run of the previous submission). The selected driver's select and enable PMOS draw their gate and channel charge from VWL as the enable falls, before the word line moves, and the shortened access path left the four Va switches no time to refill the decoupling. Twice the switch pairs (eight) and twice the decoupling (4 um by 8 um a row) give 18.2 mV there and 11.6 mV at ss, -40 C (`signoff sim` of the read bench at ff_hot, TM_NOASSIST 1, and at ss_cold, Va = Vmax = 1.08 V), and the boosted write rail still settles 0.68 ns ahead of the word line at ff, 105 C, Va 0.8 V, Vmax 1.32 V.
