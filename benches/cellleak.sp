@@ -59,5 +59,8 @@ echo "cell_leak_vnw_na = $&vnw_na"
 echo "cell_leak_bl_na = $&bl_na"
 echo "cell_leak_blb_na = $&blb_na"
 echo "cell_leak_na = $&leak_na"
+
+* report the analysis time
+rusage time
 .endc
 .end

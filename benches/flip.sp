@@ -104,5 +104,8 @@ if written < 0.5
   let min_pulse_ns = 999
 end
 echo "min_pulse_ns = $&min_pulse_ns"
+
+* report the analysis time
+rusage time
 .endc
 .end

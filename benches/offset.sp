@@ -107,6 +107,9 @@ else
 end
 
 echo "offset_mv = $&offset_mv"
+
+* report the analysis time
+rusage time
 .endc
 
 .end

@@ -51,5 +51,8 @@ let vmc_max_mv_va_absent = 1000*vmcpeak
 echo "vmax_na_va_absent = $&vmax_na_va_absent"
 echo "rst_min_mv = $&rst_min_mv"
 echo "vmc_max_mv_va_absent = $&vmc_max_mv_va_absent"
+
+* report the analysis time
+rusage time
 .endc
 .end

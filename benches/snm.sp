@@ -44,5 +44,8 @@ let ibl = i(vbl)
 let last = length(ibl) - 1
 let read_ua = -1e6 * ibl[last]
 echo "cell_read_ua = $&read_ua"
+
+* report the analysis time
+rusage time
 .endc
 .end

@@ -44,5 +44,8 @@ let wm = min(wm_q, wm_qb)
 echo "wm_q_mv = $&wm_q"
 echo "wm_qb_mv = $&wm_qb"
 echo "wm_mv = $&wm"
+
+* report the analysis time
+rusage time
 .endc
 .end
