@@ -12,7 +12,10 @@ lipdualsupplysram read testbench
 * Keep the default solver. KLU took the same steps 15% faster at ss, -40 C, but stopped with a
 * time step too small at ss, -40 C with TM_NOASSIST, Va 0.8 V, Vmax 1.32 V, and the default
 * solver is not slowed by the cold corner here.
-.tran 0.1n {13.5*per} 0 0.5n uic
+* Limit the step to 0.2 ns, as in the March bench. A 0.5 ns step tried across the end of a
+* write at sf, -40 C, Va 0.8 V failed to converge, and the retries started from the diverged
+* voltages and stopped the run (see the design failures).
+.tran 0.1n {13.5*per} 0 0.2n uic
 
 * supplies
 VVA  va   0 {vdd}
