@@ -99,3 +99,34 @@ With TM_NOASSIST and Va = Vmax = 1.08 V, VWL was 34.5 mV below Va when a write's
 The CI run stopped the read bench at sf_cold, Va 0.8 V, Vmax 1.08 V at 117.7 ns and the power-up run at tt at 11.6 us, each with a time step too small. A hand run with a wrapper around the kit's PSP library, which reports every evaluation that returns a value that is not finite, showed the sequence. In each run a step of the largest size (0.5 ns and 10 ns) was tried as a regenerative event began: the write-done latch and the end of the write's word line in the read run, and the Va detector releasing the reset in the power-up run. Newton's method did not converge within that step. Its iterates left the rails (word line 6 at 4 V and WDE at 5 V in the read run, an address register's master latch at -6.5 V in the power-up run) and then grew to 1e11 V and NaN. When ngspice retries a smaller step, an OSDI device is evaluated at the last iterate rather than at a predicted value, and the PSP model has no voltage limiting, so every retry started from these values until the step ran out. The trouble node in the message (the bench clock buffer, the clk pin) is only the first node of a solution that is NaN throughout. No circuit fault was found behind either stop. The replica cell only moved the points where the large steps fell: with its RQB-side access device removed, both runs went through, and with that device's gate grounded the read run went through but the power-up run still stopped at 11.68 us (hand runs).
 
 The read bench now takes at most 0.2 ns a step, as the March bench does, and runs through at sf_cold. At ss_cold, Va = Vmax = 1.08 V its figures are those of the 0.5 ns step within 0.5 ps for every time and 3.2 mV of split (signoff sim of the read bench with each step). The power-up run has no such fix yet. With a 2 ns step it went through at tt (60.6 mV) but stopped at sf_cold at 11.96 us (signoff sim), and with the 10 ns step and trtol=1 it went through at tt (59.6 mV) but stopped at sf_cold at 11.55 us (hand runs of the deck that signoff sim wrote). The same runs show that the 10 ns step misses part of the word-line glitch as Vmax rises: at ss_cold the highest word line over the first 1.2 us is 80.4 mV with a 10 ns step, 90.3 mV with 2 ns, 90.7 mV with 1 ns and 91.0 mV with 0.5 ns (hand runs), and at sf_cold it is 80.2 mV with trtol=1 against 74.0 mV. The power-up bench keeps the 10 ns step for now.
+
+## Slow wake of the switched control supply
+Entries from here to the hold-leakage entry come from a variant of the macro with standby gating, which is not kept in this design. In the first form of the gating the header's gate was driven by an inverter with a 0.6 um pull-down, and the header (120 um at 0.35 um) carried 4 pF of MIM decoupling. In the read bench at ss, -40 C, Va = Vmax = 1.08 V, CE rises 1 ns after a rising clock with CE low, and the switched supply then took about 7 ns to come back, so the bench's first write was lost and its reads counted 32 wrong bits (signoff sim of the read bench, then a hand run with waveforms). The header's gate now has a 1.5 um pull-down, the header is 0.25 um long, and the supply is back within 1 ns of CE.
+
+## MIM decoupling on the switched supply
+With 2 pF of MIM capacitance on the switched supply, the read run at ss, -40 C, Va = Vmax = 1.08 V stopped with a time step too small at the bench clock buffer while the supply came up, with the default solver, with KLU and with reltol 1e-4 (hand runs). Without the capacitor it ran through. The capacitor is left out, so the supply dips by about 60 mV when SAE fires; access went from 3.56 ns to 3.73 ns with a 100 um header and to 3.68 ns with 160 um (signoff sim of the read bench at ss_cold).
+
+## Operating point of the leakage runs
+With the switched supply, the leak bench's operating point ran for more than 9 minutes of gmin stepping at ff, 105 C without an answer. The leak and per-block leak benches now start from the presets of every level shifter and of the cells, as the other transient benches do, and reach standby through the rising clock at 1 us.
+
+## Footer of the Vmax logic
+The supply selectors, the word-line enable and the word-line level shifters' pull-downs were put on a ground switched off in standby. The switched ground rose only to 75 mV to 80 mV in standby with a single 30 um footer and with two 50 um devices in series alike, and the total stayed at 3.65 nA a bit (leak bench at ff, 105 C). The selectors' NMOS that are off in standby have their gates on nodes that float with the switched ground, so their gate-source voltage stays at zero and each selector still sends about 21 nA into it (operating point of one selector at ff, 105 C, switched ground at 80 mV). The footer helps only the level shifters' pull-downs, whose gates are driven from true ground: the word-line drivers went from 132 nA to 57 nA with the longer select PMOS below. The single footer is kept. With the stacked footer the read run at ss, -40 C, Va = Vmax = 1.08 V, TM_NOASSIST at 0 raised no word line at all and counted 64 wrong bits (signoff sim), and so did a hand run of the same deck with the single footer and the shifters' pull-downs on true ground; the cause was not found, and the design as committed reads without error there.
+
+## Time step too small at the clock pin
+With the gating in place, the power-down run stopped with a time step too small at the clock pin at tt, sf, -40 C and ss, -40 C (after 5 ns, 2 ns and 1.5 us), the power-up run at ss, -40 C and sf, -40 C, the read run at ss, -40 C, Va = Vmax = 1.08 V with TM_NOASSIST once, and four of the first seven wake runs at ss, -40 C as the switched supply came up, each reporting the clock pin or the bench clock buffer that drives it (signoff sim). The first clock inverter, whose 3 um PMOS has the clock pin on its gate, had its n-well on the switched supply. With that inverter on Va the power-down run at tt runs through (62.9 mV, hand run), and so does a start of the same run in standby with the switched supply and ground preset low (63.0 mV, hand run); the power-down bench now starts that way, and the inverter stays on Va. That is not the whole cause. With both changes the power-down run at ss, -40 C still stops 1.465 us into the run, as Va ramps down, and the wake runs at ss, -40 C still stop 2.7 ns to 10 ns into the run, as the switched supply comes up after CE (signoff sim). A weaker pull-down on the header's gate (0.4 um), which slows that rise, moved the stop from 2.7 ns to 5.1 ns (hand run). The start states of the dummy row and its replica cell, which are on the switched supply, were also scaled with it, without effect. Which device evaluation fails is not known, and the gating is not ready while these runs stop.
+
+## Word-line supply dip with TM_NOASSIST after the gating
+At ss, -40 C, Va = Vmax = 1.08 V with TM_NOASSIST, the word-line supply is 36 mV below Va when the word line crosses 10% of its swing, against a limit of 30 mV (signoff sim of the read bench on every form from the switched Vmax ground on). With only the control block switched it was 25.8 mV. The change came with the 0.25 um select PMOS of the word-line drivers and the shifters' switched ground, and which of the two causes it has not been isolated. The row was already open at ff, 105 C (34.5 mV).
+
+## Standby gating short of the hold-leakage limit
+The gating leaves 3.68 nA a bit at ff, 105 C, Va = Vmax = 1.32 V against 3 nA (per-block leak bench, signoff sim). Each step was measured with the leak bench unless said:
+
+5. A switched Va (120 um header at 0.35 um, 4 pF of MIM capacitance) for the control block, the predecoders and the row selects, every control output tied low in standby, the write drivers' data gates low and the selectors' shifters held: 4.04 nA, periphery 491 nA. The wake was too slow (see above).
+6. A stronger standby driver, a 160 um header at 0.25 um without the capacitor, a 30 um switched ground for the Vmax logic and the word-line shifters' pull-downs, and a 3 um, 0.25 um select PMOS in the word-line drivers: 3.65 nA, periphery 390 nA.
+7. The switched ground through two 50 um devices in series: 3.65 nA.
+8. The access window's read pull-down back on true ground: 3.64 nA.
+9. The register and latch n-wells on Va: 3.65 nA, with the switched supply at 489 mV and the switched ground at 80 mV in standby.
+10. The first clock inverter back on Va: 3.68 nA, periphery 397 nA (per-block leak bench; the leak bench itself stopped with a time step too small 6.7 ns into the run).
+
+What is left of the periphery's 397 nA is spread out: the sense amplifiers' output stages and tails (91 nA), the Vmax logic of the supply selectors and the word-line enable (132 nA, mostly PMOS that are off with the full Vmax across them, which a switched ground does not reach), the precharge and write drivers (48 nA), the word-line drivers' enable stacks (56 nA), the ungated part of the control block (39 nA) and the Va-present detector (16 nA). About 175 nA more must go.
+The variant is not kept, because its supply-ramp, wake, 0.8 V read and leak runs stopped with a time step too small, and the row stays unmet.
