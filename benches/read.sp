@@ -12,7 +12,9 @@ lipdualsupplysram read testbench
 * Keep the default solver. KLU took the same steps 15% faster at ss, -40 C, but stopped with a
 * time step too small at ss, -40 C with TM_NOASSIST, Va 0.8 V, Vmax 1.32 V, and the default
 * solver is not slowed by the cold corner here.
-.tran 0.1n {13.5*per} 0 0.5n uic
+* Stop 1 ns after the twelfth rising clock, the last instant that a figure reads. The idle
+* cycle after it cost 4% of the iterations and changed no figure.
+.tran 0.1n {12*per + 1n} 0 0.5n uic
 
 * supplies
 VVA  va   0 {vdd}
