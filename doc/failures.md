@@ -91,3 +91,6 @@ The landed macro took 4.59 ns from the clock to valid Q at ss, -40 C, Va = Vmax 
 
 ## March errors from a missing done that was there
 The first CI run with the done gate counted 2048 errors at every corner, with no bit error, no assist miss and the controller done (CI run of this submission, stopped early). The measurement kept the done level in a vector named done, and the bench already has a digital node of that name, so `$&done` gave that node's four-value vector and the comparison read its first value, 0. The level now has a name of its own, and the stand-in decks pass done through a digital node named done, as the bench does; with the old code they gave 2048.
+
+## March run stopped with a 0.3 ns largest step
+With the largest step of the march bench raised from 0.2 ns to 0.3 ns, the run at ss_cold, Va 0.8 V, Vmax 1.08 V stopped with a time step too small at 2.109 us of 2.338 us (`signoff sim` of the march bench, cause unrecorded). Cut copies of 24 cycles had run through at ss_cold (Va 0.8 V and 0.7 V) and ff_hot with 2% to 16% fewer iterations. The bench keeps 0.2 ns.
