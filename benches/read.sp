@@ -15,7 +15,9 @@ lipdualsupplysram read testbench
 * Limit the step to 0.2 ns, as in the March bench. A 0.5 ns step tried across the end of a
 * write at sf, -40 C, Va 0.8 V failed to converge, and the retries started from the diverged
 * voltages and stopped the run (see the design failures).
-.tran 0.1n {13.5*per} 0 0.2n uic
+* Stop 1 ns after the twelfth rising clock, the last instant that a figure reads. The idle
+* cycle after it cost 4% of the iterations and changed no figure.
+.tran 0.1n {12*per + 1n} 0 0.2n uic
 
 * supplies
 VVA  va   0 {vdd}

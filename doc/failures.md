@@ -130,3 +130,6 @@ The gating leaves 3.68 nA a bit at ff, 105 C, Va = Vmax = 1.32 V against 3 nA (p
 
 What is left of the periphery's 397 nA is spread out: the sense amplifiers' output stages and tails (91 nA), the Vmax logic of the supply selectors and the word-line enable (132 nA, mostly PMOS that are off with the full Vmax across them, which a switched ground does not reach), the precharge and write drivers (48 nA), the word-line drivers' enable stacks (56 nA), the ungated part of the control block (39 nA) and the Va-present detector (16 nA). About 175 nA more must go.
 The variant is not kept, because its supply-ramp, wake, 0.8 V read and leak runs stopped with a time step too small, and the row stays unmet.
+
+## March run stopped with a 0.3 ns largest step
+With the largest step of the march bench raised from 0.2 ns to 0.3 ns, the run at ss_cold, Va 0.8 V, Vmax 1.08 V stopped with a time step too small at 2.109 us of 2.338 us (`signoff sim` of the march bench, cause unrecorded). Cut copies of 24 cycles had run through at ss_cold (Va 0.8 V and 0.7 V) and ff_hot with 2% to 16% fewer iterations. The bench keeps 0.2 ns.
