@@ -71,6 +71,7 @@ test: test-bist
 	tclsh tests/snm/run.tcl
 	tclsh tests/measure/run.tcl
 	tclsh tests/samples/run.tcl
+	tclsh tests/cputime/run.tcl
 
 clean:
 	rm -rf build

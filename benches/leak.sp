@@ -99,5 +99,8 @@ echo "macro_vmax_na = $&vmax_na"
 echo "cell_na = $&cell_na"
 echo "periphery_na = $&periphery_na"
 echo "periphery_per_bit_na = $&periphery_per_bit_na"
+
+* report the analysis time
+rusage time
 .endc
 .end

@@ -90,4 +90,7 @@ echo "assist_gap_mv = $&gap_mv"
 echo "done = $&done_level"
 echo "energy_pj = $&energy_pj"
 echo "errors = $&errors"
+
+* report the analysis time
+rusage time
 .endc

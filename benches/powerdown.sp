@@ -3,11 +3,11 @@ lipdualsupplysram power-down testbench
 .include $ROOT/cells/lds_column.sp
 .include $ROOT/cells/lds_macro.sp
 
-* both supplies up, then Va ramps down first and stays at 0 for 10 us, then Vmax ramps down
-* a 10 ns largest step; with 100 ns the run stopped with a time step too small at ss, -40 C
-* while the preset start settled
-.tran 1n 14u 0 10n uic
-VVMX vmax 0 pwl(0 {vmax} 12u {vmax} 13u 0)
+* both supplies up, then Va ramps down first and stays at 0 for 2 us, then Vmax ramps down
+* Limit the step to 1 ns, as in the power-up bench. With 10 ns the run stopped with a time
+* step too small at ss, -40 C while the preset start settled.
+.tran 1n 6u 0 1n uic
+VVMX vmax 0 pwl(0 {vmax} 4u {vmax} 5u 0)
 VVA  va   0 pwl(0 {vdd} 1u {vdd} 2u 0)
 
 * pins held low through 1 kohm each, clock low
@@ -34,7 +34,7 @@ run
 * highest word line over the whole run
 let wl_max_mv = -1000
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran wlpeak max v(xmac.wl$row) from=0 to=14u
+  meas tran wlpeak max v(xmac.wl$row) from=0 to=6u
   if 1000*wlpeak > wl_max_mv
     let wl_max_mv = 1000*wlpeak
   end
@@ -42,9 +42,9 @@ end
 echo "wl_max_mv = $&wl_max_mv"
 
 * Vmax current and reset while Va is absent
-meas tran ivmx avg i(vvmx) from=3u to=11u
-meas tran rstlow min v(xmac.rst) from=3u to=11u
-meas tran vmcpeak max v(xmac.vmc15) from=3u to=11u
+meas tran ivmx avg i(vvmx) from=2.5u to=4u
+meas tran rstlow min v(xmac.rst) from=2.5u to=4u
+meas tran vmcpeak max v(xmac.vmc15) from=2.5u to=4u
 let vmax_na_va_absent = -1e9*ivmx
 let rst_min_mv = 1000*rstlow
 let vmc_max_mv_va_absent = 1000*vmcpeak

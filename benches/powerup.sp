@@ -3,15 +3,19 @@ lipdualsupplysram power-up testbench
 .include $ROOT/cells/lds_column.sp
 .include $ROOT/cells/lds_macro.sp
 
-* Vmax ramps first and stays up; Va stays at 0 for 10 us, then ramps
-* a 10 ns largest step follows the logic as it wakes on the Va ramp; with 100 ns the run
-* stopped with a time step too small at four corners
+* Vmax ramps first and stays up; Va stays at 0 for 2 us, then ramps
+* The word lines peak while Vmax rises, and a 1 ns step makes every microsecond of the wait
+* cost about 45 s, so the wait is no longer than the detector's hold needs to be seen.
+* Limit the step to 1 ns. A larger step tried across the reset release failed to converge, and
+* the retries started from the diverged voltages: 10 ns stopped the run at tt, 2 ns at sf, -40 C
+* or ss, -40 C (see the design failures). 10 ns also missed about 10 mV of the word-line glitch
+* as Vmax rises.
 * KLU and a tight reltol, because with the default solver the run stopped on a solution of
-* NaN during the Va ramp at ss, -40 C and sf, -40 C (see the design failures)
+* NaN during the Va ramp at ss, -40 C and sf, -40 C
 .option klu reltol=1e-4
-.tran 1n 14u 0 10n uic
+.tran 1n 6u 0 1n uic
 VVMX vmax 0 pwl(0 0 1u {vmax})
-VVA  va   0 pwl(0 0 11u 0 12u {vdd})
+VVA  va   0 pwl(0 0 3u 0 4u {vdd})
 
 * pins held low through 1 kohm each, clock low
 RCK clk 0 1k
@@ -54,7 +58,7 @@ run
 * highest word line over the whole run
 let wl_max_mv = -1000
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran wlpeak max v(xmac.wl$row) from=0 to=14u
+  meas tran wlpeak max v(xmac.wl$row) from=0 to=6u
   if 1000*wlpeak > wl_max_mv
     let wl_max_mv = 1000*wlpeak
   end
@@ -62,9 +66,9 @@ end
 echo "wl_max_mv = $&wl_max_mv"
 
 * Vmax current while Va is absent, and the reset level then
-meas tran ivmx avg i(vvmx) from=3u to=11u
-meas tran rstlow min v(xmac.rst) from=3u to=11u
-meas tran vmcpeak max v(xmac.vmc15) from=3u to=11u
+meas tran ivmx avg i(vvmx) from=2u to=3u
+meas tran rstlow min v(xmac.rst) from=1.5u to=3u
+meas tran vmcpeak max v(xmac.vmc15) from=1.5u to=3u
 let vmax_na_va_absent = -1e9*ivmx
 let rst_min_mv = 1000*rstlow
 let vmc_max_mv_va_absent = 1000*vmcpeak
@@ -73,8 +77,11 @@ echo "rst_min_mv = $&rst_min_mv"
 echo "vmc_max_mv_va_absent = $&vmc_max_mv_va_absent"
 
 * reset released once Va is up
-meas tran rstend find v(xmac.rst) at=13.9u
+meas tran rstend find v(xmac.rst) at=5.9u
 let rst_end_mv = 1000*rstend
 echo "rst_end_mv = $&rst_end_mv"
+
+* report the analysis time
+rusage time
 .endc
 .end

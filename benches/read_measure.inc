@@ -253,4 +253,7 @@ echo "vwl_gap_mv = $&vwl_gap_mv"
 echo "assist_gap_mv = $&assist_gap_mv"
 echo "lead_ns = $&lead_ns"
 echo "write_pulse_ns = $&write_pulse_ns"
+
+* report the analysis time
+rusage time
 .endc

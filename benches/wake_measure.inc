@@ -112,4 +112,7 @@ echo "read_gap_mv = $&read_gap_mv"
 echo "write_gap_mv = $&write_gap_mv"
 echo "assist_gap_mv = $&assist_gap_mv"
 echo "written_bl_mv = $&written_bl_mv"
+
+* report the analysis time
+rusage time
 .endc

@@ -206,7 +206,11 @@ specification's own.
        built. Three device-level attempts (write data gates on a write data supply,
        stacked registers, longer decoder pull-ups, a stacked shifter pull-down) gave
        5.08 to 5.46 nA a bit on a variant of the macro and broke the ss_cold supply-ramp
-       runs, so none was kept; only standby gating reaches the limit
+       runs, so none was kept. Standby gating, built on a second variant (a header
+       switching Va off the control block, the predecoders and the row selects, a
+       switched ground for the Vmax logic, outputs tied low, write data gates held
+       low, VWL kept on Va), gave 3.64 to 4.04 nA a bit; its wake, supply-ramp and
+       leak runs stopped with a time step too small, so it was not kept either
        (``hold_leakage`` and ``standby_gating`` on the pending list).
      - The leak bench. A per-block leakage bench was run on the landed design and on
        that variant only (figures in the README); this design has no per-block
@@ -246,8 +250,10 @@ specification's own.
        closes, and keep a backstop that ends the word line before the next access.
        Built, except that the dummy row runs from Va: fed from VWL, with the replica
        cell on it, the power-up run stopped with a time step too small at ss_cold and
-       sf_cold. The replica therefore flips later than a boosted cell below the top of
-       the Va range (``write_end_vwl`` on the pending list).
+       sf_cold. Those stops belong to the diverged-step class of the design failures,
+       which a 1 ns largest step now avoids in the supply-ramp benches, and the move
+       has not been tried again. The replica therefore flips later than a boosted cell
+       below the top of the Va range (``write_end_vwl`` on the pending list).
      - Read bench figure ``write_pulse_ns``: the shorter of the two writes' times
        of the far row's word line above 90% of its target. Project rows
        ``write_pulse_1v08`` (Va = Vmax = 1.08 V) and ``write_pulse_1v32`` (Va 0.8 V,

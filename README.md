@@ -101,24 +101,24 @@ The worst read of the bench, back-to-back reads included, is 3.56 ns on this des
 
 ### Hold leakage
 
-The leak bench enters standby as a user does, with one rising clock while CE is low, and averages both supplies over 40 us to 50 us at ff_hot, Va = Vmax = 1.32 V. The cells take 2.12 nA a bit, 543 nA in all, which leaves 225 nA for the periphery. The table gives each block's share from a per-block leakage bench that gives every block its own supplies. It was run on the landed design and on a variant with three device-level changes (write data gates on a write data supply that is low unless a write is registered, stacked register pull-downs with 0.25 um pull-ups, 0.25 um decoder pull-ups and a stacked shifter pull-down). The variant broke the power-up or power-down run at ss_cold, so none of its changes is in this design, and this design has no per-block figure yet.
+The leak bench enters standby as a user does, with one rising clock while CE is low, and averages both supplies over 40 us to 50 us at ff_hot, Va = Vmax = 1.32 V. The cells take 2.12 nA a bit, 543 nA in all, which leaves 225 nA for the periphery. The table gives each block's share from a per-block leakage bench that gives every block its own supplies. That bench is not among this design's sources. It was run on the cells of the previous submission, which this design changes only in the word-line supply's switch pairs and decoupling (neither leaks at Va = Vmax), and on two variants that were not kept. The first variant has three device-level changes (write data gates on a write data supply, stacked register pull-downs with 0.25 um pull-ups, 0.25 um decoder pull-ups and a stacked shifter pull-down). The second has standby gating: a 160 um header switches Va off the control block, the predecoders and the row selects, a switched ground serves the Vmax logic, every control output is tied low, the write drivers' data gates are held low, and VWL stays on Va. Both variants broke supply-ramp or wake runs with a time step too small, so neither is in this design.
 
-| Block | Landed design (nA) | Variant (nA) |
-|---|---|---|
-| cells (256) | 544.7 | 544.7 |
-| column rail switches (16) | 3.5 | 3.5 |
-| precharge and write drivers (16) | 86.6 | 46.7 |
-| sense and output stages (16) | 90.6 | 90.6 |
-| row decoder | 69.4 | 37.3 |
-| word-line drivers (16) | 150.2 | 136.3 |
-| control (lds_ctrl) | 445.6 | 352.7 |
-| Va-present detector | 16.4 | 16.4 |
-| VMC and VWL supply selectors | 71.1 | 71.1 |
-| VWL rail switches (4) | 0.9 | 0.9 |
-| periphery | 934.3 | 755.4 |
-| per bit, both supplies | 5.78 | 5.08 |
+| Block | This design's cells (nA) | Device-level variant (nA) | Gated variant (nA) |
+|---|---|---|---|
+| cells (256) | 544.7 | 544.7 | 544.7 |
+| column rail switches (16) | 3.5 | 3.5 | 3.5 |
+| precharge and write drivers (16) | 86.6 | 46.7 | 48.2 |
+| sense and output stages (16) | 90.6 | 90.6 | 90.6 |
+| row decoder | 69.4 | 37.3 | 9.9 |
+| word-line drivers (16) | 150.2 | 136.3 | 55.8 |
+| control (lds_ctrl) | 520.6 | 352.7 | 106.3 |
+| Va-present detector | 16.4 | 16.4 | 16.4 |
+| VMC and VWL supply selectors | 71.1 | 71.1 | 65.1 |
+| VWL rail switches | 0.9 | 0.9 | 0.9 |
+| periphery | 1009.3 | 755.4 | 396.5 |
+| per bit, both supplies | 6.07 | 5.08 | 3.68 |
 
-Only standby gating of the periphery reaches the 225 nA, and it is not built (hold_leakage and standby_gating on the pending list).
+In the gated variant the control row includes the switched predecoders and row selects, and the row decoder row holds only the row gates. Even the gated variant misses the 3 nA by about 175 nA, which is spread over the sense and output stages, the Vmax logic of the selectors and the word-line enable (PMOS that are off with Vmax across them), the word-line drivers' enable stacks and the precharge and write drivers. hold_leakage stays on the pending list with the ten attempts.
 
 ### Margins and crossings
 
@@ -159,7 +159,7 @@ make test
 | cells/ | one SPICE subcircuit a block; lds_column and lds_macro are the levels above |
 | benches/ | ngspice testbenches, their presets, the bench clock and the SNM post script |
 | crossings/ | the configuration of the crossing corners, for `signoff sim` only |
-| scripts/ | the cell preset writer and the sample table script |
+| scripts/ | the cell preset writer, the sample table script and the run-time table script |
 | rtl/ | the March C- controller and its co-simulation wrapper |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests; tests/cases holds their inputs |
