@@ -18,7 +18,7 @@ lipdualsupplysram is a 256-bit (16 words of 16 bits) single-port SRAM hard macro
               | lds_rowdec|--------->| 16 x lds_wldrv    |--WL[15:0]--> columns
               +-----------+          +---------^---------+
                                                | VWL
-                     WBA/WBAB --> lds_supsel --> 2 x lds_railsw
+                     WBA/WBAB --> lds_supsel --> 8 x lds_railsw
    lds_vadet (on VMAX) holds the selectors on VA and the word lines low until Va is present
 ```
 
@@ -51,41 +51,44 @@ The sense amplifiers fire at the falling edge. The assist selects and the replic
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from the `signoff run` inside `bash .ci/run` on a clean clone of the commit that introduced the present control block (the final CI run of this submission), which ended in SIGNOFF FAIL after 3096 s on eight cores because of the items that now stand on the pending list. "Worst" is the worst over every corner and condition that the row names. A sampled row takes its statistic over 30 fixed-seed mismatch samples at each of the five corners.
+Every figure below is from the schematic (no block is drawn yet) and from the `signoff run` inside `bash .ci/run` on a clean clone of commit 88c7ed5, which ended in SIGNOFF OPEN after 3741 s on eight cores. Later commits change only documents. "Worst" is the worst over every corner and condition that the row names. A sampled row takes its statistic over 30 fixed-seed mismatch samples at each of the five corners.
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
 | march_typ | bit errors over March C-, tt, Va 0.8 V, Vmax 1.2 V | 0 | 0 | met |
 | march | bit errors over March C-, Va 0.8 V, Vmax 1.08 V | 0 | 0 at all five corners, done reached | met |
 | march_0v7 | bit errors over March C-, Va 0.7 V, Vmax 1.08 V (stretch, ss_cold) | 0 | 0 | met |
-| energy | energy per access over March C-, tt, Va 0.8 V, Vmax 1.2 V | 2 pJ | 1.72 pJ | met |
+| energy | energy per access over March C-, tt, Va 0.8 V, Vmax 1.2 V | 2 pJ | 1.77 pJ | met |
 | access_1v08 | clock to valid Q, Va = Vmax = 1.08 V | 4 ns | 3.56 ns (ss_cold) | met |
-| access_0v8 | clock to valid Q, Va 0.8 V, Vmax 1.08 V | 20 ns | 10.11 ns (ss_cold); no value at sf_cold, where the run stopped | pending |
-| sense_split | bitline split at SAE, Va 0.8 V | at least 20 mV | 791.6 mV (fs_hot); no value at sf_cold | pending |
-| hold_leakage | hold leakage a bit, ff_hot, 1.32 V | 3 nA | 6.07 nA (cells 2.12 nA a bit, periphery 1011 nA) | not met, pending |
-| powerup | highest word line over a Vmax-then-Va ramp | 100 mV | 80.4 mV (ss_cold); the run at tt stopped | pending |
+| access_0v8 | clock to valid Q, Va 0.8 V, Vmax 1.08 V | 20 ns | 10.11 ns (ss_cold) | met |
+| sense_split | bitline split at SAE, Va 0.8 V | at least 20 mV | 791.3 mV (tt) | met |
+| sense_offset | latch offset sigma, Va 0.8 V | 130 mV | 6.04 mV (ss_cold) | met |
+| read_snm | assisted read SNM, mean - 3 sigma | at least 120 mV | 172.2 mV (ff_hot) | met |
+| write_margin | assisted write margin, mean - 3 sigma | at least 100 mV | 386.1 mV (ss_cold) | met |
+| hold_leakage | hold leakage a bit, ff_hot, 1.32 V | 3 nA | 6.07 nA (cells 2.12 nA a bit, periphery 1012 nA) | not met, pending |
+| powerup | highest word line over a Vmax-then-Va ramp | 100 mV | 90.3 mV (ss_cold) | met |
 
-The cell and sense rows (read_snm, write_margin, sense_offset) are met as before; the margins record gives their 300-sample figures. The model, the BIST bench and reset test, and the flow rows have no figure yet.
+The sense margin goal is 755 mV. The model, the BIST bench and reset test, and the flow rows have no figure yet.
 
 Rows of the project's own, same run, at every corner unless said:
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
-| read_errors, read_hold, write_back_to_back | wrong Q bits in the read bench | 0 | 0; no value at sf_cold, Va 0.8 V | pending |
-| written_bitline | written bitline when the word line rises 10% | 50 mV | 9.66 mV (ff_hot) | pending (sf_cold) |
-| assist_settled | assist rail off its target as the word line crosses 5%, Va 0.8 V | 30 mV | 9.4 mV (ff_hot, Vmax 1.32 V) | pending (sf_cold) |
-| interlock_lead | rail settled ahead of the word line | at least 0 ns | 0.67 ns (ff_hot) | pending (sf_cold) |
-| write_pulse_1v08, write_pulse_1v32 | write word line above 90% of its target | at least 0.5 ns | 0.79 ns (ff_hot, 1.08 V) | met |
+| read_errors, read_hold, write_back_to_back | wrong Q bits in the read bench | 0 | 0 | met |
+| written_bitline | written bitline when the word line rises 10% | 50 mV | 9.72 mV (ff_hot, 1.08 V) | met |
+| assist_settled | assist rail off its target as the word line crosses 5%, Va 0.8 V | 30 mV | 4.2 mV (fs_hot, Vmax 1.32 V) | met |
+| interlock_lead | rail settled ahead of the word line | at least 0 ns | 0.67 ns (ff_hot) | met |
+| write_pulse_1v08, write_pulse_1v32 | write word line above 90% of its target | at least 0.5 ns | 0.80 ns (ff_hot, 1.08 V) | met |
 | noassist_read | wrong Q bits with TM_NOASSIST | 0 | 0 | met |
-| noassist_rails | rails off Va with TM_NOASSIST | 30 mV | 34.5 mV (ff_hot, Va 1.08 V) | not met, pending |
+| noassist_rails | rails off Va with TM_NOASSIST | 30 mV | 18.2 mV (ff_hot, Va 1.08 V) | met |
 | read_snm_top_1v08, read_snm_top_1v32 | read SNM at Va = Vmax, mean - 3 sigma | at least 30 mV | 31.6 mV (ff_hot, 1.32 V) | met |
 | standby_wake | a word read back after standby, then a write and a read | 0 | 0 | met |
-| powerdown | highest word line with Va ramped down first | 100 mV | 67.2 mV | met |
+| powerdown | highest word line with Va ramped down first | 100 mV | 64.1 mV (tt) | met |
 | standby_data | cells that lost data in the leakage run | 0 | 0 | met |
 
 ### Access at Va = Vmax = 1.08 V
 
-The read access is the clock's high time, the falling clock to SAE and SAE to Q. At ss_cold, Va = Vmax = 1.08 V the read bench gives the timeline below (hand run of the deck that `signoff sim` wrote, with waveforms saved, on the design before its dummy row moved from VWL to Va, which at Va = Vmax feed it at the same level).
+The read access is the clock's high time, the falling clock to SAE and SAE to Q. At ss_cold, Va = Vmax = 1.08 V the read bench gives the timeline below (hand run of the deck that `signoff sim` wrote, with waveforms saved, on the design before its dummy row moved from VWL to Va, which at Va = Vmax feed it at the same level, and before the word-line supply's switch pairs and decoupling were doubled).
 
 | Step | Time |
 |---|---|
@@ -97,7 +100,7 @@ The read access is the clock's high time, the falling clock to SAE and SAE to Q.
 | SAE to Q at half Va | 0.49 ns |
 | clock to Q | 3.53 ns |
 
-The worst read of the bench, back-to-back reads included, is 3.56 ns on this design (`signoff sim` of the read bench at ss_cold). A write's word line rises at the same time and stays up past the falling clock until the replica cell is written, and falls through half its swing 3.86 ns after the clock at that corner.
+The worst read of the bench, back-to-back reads included, is 3.56 ns on this design (CI run of commit 88c7ed5, ss_cold). A write's word line rises at the same time and stays up past the falling clock until the replica cell is written, and falls through half its swing 3.86 ns after the clock at that corner.
 
 ### Hold leakage
 
@@ -126,7 +129,22 @@ In the gated variant the control row includes the switched predecoders and row s
 
 ### Run time
 
-The final CI run of this submission took 3096 s (52 min) on eight cores, against the 45 min that the plan allows (listed as ci_time). Its seven whole-macro March runs start together and take 30 to 38 min each; the 25 read runs, 20 wake runs, the 750 cell and sense runs and the supply-ramp runs fill the cores around them. One March run alone at ss_cold, Va 0.8 V took 1515 s of CPU time on the landed design. The per-bench CPU totals of this run have not been extracted from its logs yet.
+The CI run of commit 88c7ed5 took 3741 s (62 min) on eight cores, against the 45 min that the plan allows (listed as ci_time). Its seven whole-macro March runs start together, and the 25 read runs, 20 wake runs, the 750 cell and sense runs and the supply-ramp runs fill the cores around them. Every deck prints ngspice's analysis time, and `tclsh scripts/cputime.tcl build/signoff/lipdualsupplysram/spec` sums it for each bench. For that run it gave:
+
+| Bench | Runs | Analysis time (s) | Longest run (s) |
+|---|---|---|---|
+| march | 7 | 15189 | 2639 (ss_cold, Va 0.7 V) |
+| read | 25 | 5573 | 299 |
+| wake | 20 | 2319 | 137 |
+| powerup | 5 | 2119 | 514 |
+| powerdown | 5 | 1780 | 366 |
+| leak | 1 | 172 | 172 |
+| offset | 150 | 111 | 2 |
+| snm | 450 | 44 | 0 |
+| wm | 150 | 32 | 0 |
+| all | | 27340 | |
+
+On a machine with N cores the run takes about the total over N, and never less than the longest March run. A whole-macro deck spends over 90% of its time evaluating its PSP devices, and most of its time points sit at the largest step between edges. The supply-ramp benches now need a 1 ns largest step to run through at every corner (see the design failures), which costs about 3,000 s more than the 10 ns step did.
 
 ## Setting up
 
@@ -150,7 +168,7 @@ make test
 | crossings-mismatch | bitcell rows with 30 samples at the crossings |
 | crossings-macro | read and powerup benches at the crossings |
 | bist | the co-simulation library of the March C- controller (Verilator, through ngspice's vlnggen) |
-| test | the BIST testbench, the co-simulation smoke decks and the measurement-code tests |
+| test | the BIST testbench, the co-simulation smoke decks, the measurement-code tests and the run-time table test |
 
 ## Files
 
