@@ -6,6 +6,8 @@ lipdualsupplysram standby leakage testbench
 * stack nodes settle over microseconds at nanoampere currents, so the average is taken
 * over the last 10 us of a 50 us run
 .tran 10n 50u 0 1u
+* The default solver serves, because the row is judged at ff, 105 C alone and the cold-corner
+* slowdown of the solver does not arise there.
 
 * supplies, measured
 VVA  va   0 {vdd}

@@ -7,6 +7,8 @@ lipdualsupplysram power-down testbench
 * Limit the step to 1 ns, as in the power-up bench. With 10 ns the run stopped with a time
 * step too small at ss, -40 C while the preset start settled.
 .tran 1n 6u 0 1n uic
+* Keep the default solver. It is not slowed by the cold corner here: the run at ss, -40 C took
+* 382 s of analysis time against 370 s at tt (CI run of commit 563075d).
 VVMX vmax 0 pwl(0 {vmax} 4u {vmax} 5u 0)
 VVA  va   0 pwl(0 {vdd} 1u {vdd} 2u 0)
 

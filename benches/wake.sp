@@ -14,6 +14,8 @@ lipdualsupplysram standby and wake testbench
 .func tck(k) {k*per + (k > 2.5 ? tsb : 0)}
 .func tch(k) {tck(k) + thold}
 .tran 0.1n {tck(5) + per + 1n} 0 0.5n uic
+* Keep the default solver. It is not slowed by the cold corner here: the runs at ss, -40 C
+* took 110 to 131 s of analysis time against 106 to 126 s at tt (CI run of commit 563075d).
 
 * supplies
 VVA  va   0 {vdd}

@@ -21,9 +21,9 @@ XAPY Y SELV VWL VWL sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps
 
 * local decoupling of VWL
 * the selected driver's select and enable PMOS take their gate and channel charge from VWL
-* before its word line moves; sixteen of these hold the dip to about 24 mV at ff, 105 C, where
-* 4 um by 4 um left 34.5 mV; a MIM capacitor, since a MOS gate of the same value leaks 5 nA
-* at 105 C
+* before its word line moves; sixteen of these and eight switch pairs hold the dip to 18.2 mV
+* at ff, 105 C, Va = Vmax = 1.08 V, where 4 um by 4 um and four pairs left 34.5 mV (read bench,
+* noassist_rails); a MIM capacitor, since a MOS gate of the same value leaks 5 nA at 105 C
 XDC  VWL VSS cap_cmim w=4u l=8u
 
 * reset while Va is absent

@@ -98,7 +98,7 @@ With TM_NOASSIST and Va = Vmax = 1.08 V, VWL was 34.5 mV below Va when a write's
 ## Read and power-up runs stopped after a diverged step
 The CI run stopped the read bench at sf_cold, Va 0.8 V, Vmax 1.08 V at 117.7 ns and the power-up run at tt at 11.6 us, each with a time step too small. A hand run with a wrapper around the kit's PSP library, which reports every evaluation that returns a value that is not finite, showed the sequence. In each run a step of the largest size (0.5 ns and 10 ns) was tried as a regenerative event began: the write-done latch and the end of the write's word line in the read run, and the Va detector releasing the reset in the power-up run. Newton's method did not converge within that step. Its iterates left the rails (word line 6 at 4 V and WDE at 5 V in the read run, an address register's master latch at -6.5 V in the power-up run) and then grew to 1e11 V and NaN. When ngspice retries a smaller step, an OSDI device is evaluated at the last iterate rather than at a predicted value, and the PSP model has no voltage limiting, so every retry started from these values until the step ran out. The trouble node in the message (the bench clock buffer, the clk pin) is only the first node of a solution that is NaN throughout. No circuit fault was found behind either stop. The replica cell only moved the points where the large steps fell: with its RQB-side access device removed, both runs went through, and with that device's gate grounded the read run went through but the power-up run still stopped at 11.68 us (hand runs).
 
-The read bench now takes at most 0.2 ns a step, as the March bench does, and runs through at sf_cold. At ss_cold, Va = Vmax = 1.08 V its figures are those of the 0.5 ns step within 0.5 ps for every time and 3.2 mV of split (signoff sim of the read bench with each step). The power-up run has no such fix yet. With a 2 ns step it went through at tt (60.6 mV) but stopped at sf_cold at 11.96 us (signoff sim), and with the 10 ns step and trtol=1 it went through at tt (59.6 mV) but stopped at sf_cold at 11.55 us (hand runs of the deck that signoff sim wrote). The same runs show that the 10 ns step misses part of the word-line glitch as Vmax rises: at ss_cold the highest word line over the first 1.2 us is 80.4 mV with a 10 ns step, 90.3 mV with 2 ns, 90.7 mV with 1 ns and 91.0 mV with 0.5 ns (hand runs), and at sf_cold it is 80.2 mV with trtol=1 against 74.0 mV. The power-up bench keeps the 10 ns step for now.
+The read bench now takes at most 0.2 ns a step, as the March bench does, and runs through at sf_cold. At ss_cold, Va = Vmax = 1.08 V its figures are those of the 0.5 ns step within 0.5 ps for every time and 3.2 mV of split (signoff sim of the read bench with each step). The power-up run has no such fix yet. With a 2 ns step it went through at tt (60.6 mV) but stopped at sf_cold at 11.96 us (signoff sim), and with the 10 ns step and trtol=1 it went through at tt (59.6 mV) but stopped at sf_cold at 11.55 us (hand runs of the deck that signoff sim wrote). The same runs show that the 10 ns step misses part of the word-line glitch as Vmax rises: at ss_cold the highest word line over the first 1.2 us is 80.4 mV with a 10 ns step, 90.3 mV with 2 ns, 90.7 mV with 1 ns and 91.0 mV with 0.5 ns (hand runs), and at sf_cold it is 80.2 mV with trtol=1 against 74.0 mV. The power-up bench first kept the 10 ns step.
 
 The supply-ramp benches now take at most 1 ns a step. Over three corners the power-up run went through with 1 ns at ss, -40 C, sf, -40 C and tt, while 2 ns with itl4=40 stopped at sf, -40 C and 2 ns with the default reltol stopped at ss, -40 C (hand runs of the deck that signoff sim wrote, on the design with the larger word-line supply decoupling). Since a microsecond at a 1 ns step costs about 45 s of CPU time, the wait with Va absent in both benches is now 2 us instead of 10 us; every word-line peak falls in the Vmax ramp or the preset start, and the figures are those of the 10 us wait (`signoff sim` of both benches at every corner).
 
