@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/lipdualsupplysram.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all sim-typ corners margins crossings crossings-mismatch crossings-macro test clean
+.PHONY: all sim-typ corners leak-blocks margins crossings crossings-mismatch crossings-macro test clean
 
 all: bist
 
@@ -17,6 +17,11 @@ sim-typ: bist
 # every transistor bench at every corner of its rows, without mismatch
 corners: bist
 	$(SIGNOFF) sim $(CONFIG) read march leak powerup powerdown cellleak --samples 0 -j $(JOBS) --out build/corners
+
+# standby leakage of each block at ff_hot, Va = Vmax = 1.32 V, every block on its own supplies
+leak-blocks:
+	tclsh scripts/leakblocks.tcl cells build/leakblocks.inc
+	$(SIGNOFF) sim $(CONFIG) leakblocks --corner ff_hot --at vdd=1.32 --at vmax=1.32 -j 1 --out build/leak-blocks
 
 # cell and sense margins, 300 fixed-seed samples at the two worst corners of each
 # The corners have the two lowest mean - 3 sigma (for the sense amplifier, the two largest
@@ -72,6 +77,7 @@ test: test-bist
 	tclsh tests/measure/run.tcl
 	tclsh tests/samples/run.tcl
 	tclsh tests/cputime/run.tcl
+	tclsh tests/leakblocks/run.tcl
 
 clean:
 	rm -rf build

@@ -212,9 +212,9 @@ specification's own.
        low, VWL kept on Va), gave 3.64 to 4.04 nA a bit; its wake, supply-ramp and
        leak runs stopped with a time step too small, so it was not kept either
        (``hold_leakage`` and ``standby_gating`` on the pending list).
-     - The leak bench. A per-block leakage bench was run on the landed design and on
-       that variant only (figures in the README); this design has no per-block
-       figure yet (``leak_blocks_bench`` on the pending list).
+     - The leak bench, and the per-block leakage bench (``make leak-blocks``),
+       which gives this design 1010 nA of periphery leakage, 521 nA of it in the
+       control block (figures in the README).
    * - DR-19
      - A floated VWL has no defined level. With both switches off it settles
        where the Vmax switch's off-current meets the drivers' NMOS leakage, about

@@ -104,9 +104,9 @@ The worst read of the bench, back-to-back reads included, is 3.56 ns on this des
 
 ### Hold leakage
 
-The leak bench enters standby as a user does, with one rising clock while CE is low, and averages both supplies over 40 us to 50 us at ff_hot, Va = Vmax = 1.32 V. The cells take 2.12 nA a bit, 543 nA in all, which leaves 225 nA for the periphery. The table gives each block's share from a per-block leakage bench that gives every block its own supplies. That bench is not among this design's sources. It was run on the cells of the previous submission, which this design changes only in the word-line supply's switch pairs and decoupling (neither leaks at Va = Vmax), and on two variants that were not kept. The first variant has three device-level changes (write data gates on a write data supply, stacked register pull-downs with 0.25 um pull-ups, 0.25 um decoder pull-ups and a stacked shifter pull-down). The second has standby gating: a 160 um header switches Va off the control block, the predecoders and the row selects, a switched ground serves the Vmax logic, every control output is tied low, the write drivers' data gates are held low, and VWL stays on Va. Both variants broke supply-ramp or wake runs with a time step too small, so neither is in this design.
+The leak bench enters standby as a user does, with one rising clock while CE is low, and averages both supplies over 40 us to 50 us at ff_hot, Va = Vmax = 1.32 V. The cells take 2.12 nA a bit, 543 nA in all, which leaves 225 nA for the periphery. The table gives each block's share from the per-block leakage bench, which repeats the leak bench with every block on its own supplies. `make leak-blocks` writes that split netlist from the design's cells (scripts/leakblocks.tcl) and runs the bench at ff_hot in about 150 s. Its total for this design is 1554.9 nA, or 6.07 nA a bit, as the leak bench gives. The two other columns come from runs of the same bench on two variants that were not kept. The first variant has three device-level changes (write data gates on a write data supply, stacked register pull-downs with 0.25 um pull-ups, 0.25 um decoder pull-ups and a stacked shifter pull-down). The second has standby gating: a 160 um header switches Va off the control block, the predecoders and the row selects, a switched ground serves the Vmax logic, every control output is tied low, the write drivers' data gates are held low, and VWL stays on Va. Both variants broke supply-ramp or wake runs with a time step too small, so neither is in this design.
 
-| Block | This design's cells (nA) | Device-level variant (nA) | Gated variant (nA) |
+| Block | This design (nA) | Device-level variant (nA) | Gated variant (nA) |
 |---|---|---|---|
 | cells (256) | 544.7 | 544.7 | 544.7 |
 | column rail switches (16) | 3.5 | 3.5 | 3.5 |
@@ -117,8 +117,8 @@ The leak bench enters standby as a user does, with one rising clock while CE is 
 | control (lds_ctrl) | 520.6 | 352.7 | 106.3 |
 | Va-present detector | 16.4 | 16.4 | 16.4 |
 | VMC and VWL supply selectors | 71.1 | 71.1 | 65.1 |
-| VWL rail switches | 0.9 | 0.9 | 0.9 |
-| periphery | 1009.3 | 755.4 | 396.5 |
+| VWL rail switches | 1.7 | 0.9 | 0.9 |
+| periphery | 1010.2 | 755.4 | 396.5 |
 | per bit, both supplies | 6.07 | 5.08 | 3.68 |
 
 In the gated variant the control row includes the switched predecoders and row selects, and the row decoder row holds only the row gates. Even the gated variant misses the 3 nA by about 175 nA, which is spread over the sense and output stages, the Vmax logic of the selectors and the word-line enable (PMOS that are off with Vmax across them), the word-line drivers' enable stacks and the precharge and write drivers. hold_leakage stays on the pending list with the ten attempts.
@@ -163,12 +163,13 @@ make test
 |---|---|
 | sim-typ | whole macro through March C- at tt, Va 0.8 V, Vmax 1.2 V |
 | corners | every transistor bench at every corner of its rows, without mismatch |
+| leak-blocks | the leak bench with every block on its own supplies, at ff_hot |
 | margins | read SNM (Va 0.8 V and Va = Vmax) at ff_hot and fs_hot, write margin and sense offset at ss_cold and sf_cold, 300 samples each |
 | crossings | bitcell benches without mismatch and the sense offset with 30 samples, at the crossings of the specification's ranges |
 | crossings-mismatch | bitcell rows with 30 samples at the crossings |
 | crossings-macro | read and powerup benches at the crossings |
 | bist | the co-simulation library of the March C- controller (Verilator, through ngspice's vlnggen) |
-| test | the BIST testbench, the co-simulation smoke decks, the measurement-code tests and the run-time table test |
+| test | the BIST testbench, the co-simulation smoke decks, the measurement-code tests, the run-time table test and the per-block leakage netlist test |
 
 ## Files
 
