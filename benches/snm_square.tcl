@@ -1,5 +1,7 @@
 # Butterfly largest-square search
 
+source [file join [file dirname [file normalize [info script]]] .. scripts text.tcl]
+
 namespace eval snm {
     # |difference| below this, in volts, counts as a crossing of the curves
     variable tolerance 1e-7
@@ -11,12 +13,7 @@ namespace eval snm {
 # with QB forced. The sweep must run from 0 to 1, so a cut-off run is refused.
 # Returns two lists of {q qb} points, forced-Q curve first.
 proc snm::read_curves {path} {
-    if {![file exists $path]} {
-        error "no curve file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "curve file"]
 
     set forced_q {}
     set forced_qb {}

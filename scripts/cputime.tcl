@@ -7,6 +7,7 @@ if {[llength $argv] != 1} {
     exit 2
 }
 set folder [lindex $argv 0]
+source [file join [file dirname [file normalize [info script]]] text.tcl]
 if {![file isdirectory $folder]} {
     puts stderr "cputime.tcl: no folder $folder"
     exit 1
@@ -16,13 +17,7 @@ if {![file isdirectory $folder]} {
 # Every deck ends with `rusage time`; a run that stopped early still prints it, and a run
 # without it makes the whole table fail rather than count as zero.
 proc run_seconds {run} {
-    set path [file join $run run.log]
-    if {![file exists $path]} {
-        error "$run: no run.log"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text [file join $run run.log] "run log"]
     set values {}
     foreach line [split $text "\n"] {
         if {[regexp {^Total analysis time \(seconds\) = (\S+)} $line -> value]} {

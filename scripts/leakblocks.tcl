@@ -7,15 +7,11 @@ if {[llength $argv] != 2} {
     exit 2
 }
 lassign $argv cells output
+source [file join [file dirname [file normalize [info script]]] text.tcl]
 
 # Read a netlist with its continuation lines joined
 proc joined {path} {
-    if {![file exists $path]} {
-        error "no netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path netlist]
     set lines {}
     foreach line [split $text \n] {
         if {[string match "+*" $line]} {

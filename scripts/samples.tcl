@@ -8,6 +8,7 @@ if {[llength $argv] < 3 || [llength $argv] > 4} {
     exit 2
 }
 lassign $argv folder bench figure expected
+source [file join [file dirname [file normalize [info script]]] text.tcl]
 set runs [file join $folder spec $bench]
 if {![file isdirectory $runs]} {
     puts stderr "samples.tcl: no runs of $bench under $folder"
@@ -23,9 +24,7 @@ proc read_figure {run figure} {
         if {![file exists $path]} {
             continue
         }
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
+        set text [read_text $path]
         foreach line [split $text "\n"] {
             if {[regexp "^\\s*$figure\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
                 lappend values $value

@@ -7,6 +7,7 @@ set output [file join $root build tests leakblocks.inc]
 set failures 0
 
 source [file join $root tests report.tcl]
+source [file join $root scripts text.tcl]
 
 # Run the writer and return its exit status and messages
 proc write_netlist {script cells output} {
@@ -20,10 +21,7 @@ proc netlist_lines {path} {
     if {![file exists $path]} {
         return {}
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [split $text \n]
+    return [split [read_text $path] \n]
 }
 
 # Split the design's own cells
