@@ -4,16 +4,17 @@ lipdualsupplysram power-up testbench
 .include $ROOT/cells/lds_macro.sp
 
 * Vmax ramps first and stays up; Va stays at 0 for 2 us, then ramps
-* The word lines peak while Vmax rises, and a 1 ns step makes every microsecond of the wait
-* cost about 45 s, so the wait is no longer than the detector's hold needs to be seen.
-* Limit the step to 1 ns. A larger step tried across the reset release failed to converge, and
-* the retries started from the diverged voltages: 10 ns stopped the run at tt, 2 ns at sf, -40 C
-* or ss, -40 C (see the design failures). 10 ns also missed about 10 mV of the word-line glitch
-* as Vmax rises.
+* The word lines peak while Vmax rises, and a short step makes every microsecond of the wait
+* costly, so the wait is no longer than the detector's hold needs to be seen.
+* Limit the step to 0.5 ns. A larger step tried across the reset release failed to converge,
+* and the retries started from the diverged voltages: 10 ns stopped the run at tt, 2 ns at
+* sf, -40 C or ss, -40 C, and 1 ns at three -40 C crossings of the supply and passive ranges
+* (see the design failures). 10 ns also missed about 10 mV of the word-line glitch as Vmax
+* rises.
 * KLU and a tight reltol, because with the default solver the run stopped on a solution of
 * NaN during the Va ramp at ss, -40 C and sf, -40 C
 .option klu reltol=1e-4
-.tran 1n 6u 0 1n uic
+.tran 0.5n 6u 0 0.5n uic
 VVMX vmax 0 pwl(0 0 1u {vmax})
 VVA  va   0 pwl(0 0 3u 0 4u {vdd})
 

@@ -51,7 +51,7 @@ The sense amplifiers fire at the falling edge. The assist selects and the replic
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from the `signoff run` inside `bash .ci/run` on a clean clone of commit 88c7ed5, which ended in SIGNOFF OPEN after 3741 s on eight cores. Later commits change only documents. "Worst" is the worst over every corner and condition that the row names. A sampled row takes its statistic over 30 fixed-seed mismatch samples at each of the five corners.
+Every figure below is from the schematic (no block is drawn yet) and from the `signoff run` inside `bash .ci/run` on a clean clone of commit 88c7ed5, which ended in SIGNOFF OPEN after 3741 s on eight cores. Later commits change documents, the per-block leakage bench and its scripts outside CI, and the power-up bench's largest step, from 1 ns to 0.5 ns; the powerup row gives that bench's own figure from `signoff sim` at every corner. "Worst" is the worst over every corner and condition that the row names. A sampled row takes its statistic over 30 fixed-seed mismatch samples at each of the five corners.
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ Every figure below is from the schematic (no block is drawn yet) and from the `s
 | read_snm | assisted read SNM, mean - 3 sigma | at least 120 mV | 172.2 mV (ff_hot) | met |
 | write_margin | assisted write margin, mean - 3 sigma | at least 100 mV | 386.1 mV (ss_cold) | met |
 | hold_leakage | hold leakage a bit, ff_hot, 1.32 V | 3 nA | 6.07 nA (cells 2.12 nA a bit, periphery 1012 nA) | not met, pending |
-| powerup | highest word line over a Vmax-then-Va ramp | 100 mV | 90.3 mV (ss_cold) | met |
+| powerup | highest word line over a Vmax-then-Va ramp | 100 mV | 90.7 mV (ss_cold, 0.5 ns step; 90.3 mV in the CI run with 1 ns) | met |
 
 The sense margin goal is 755 mV. The model, the BIST bench and reset test, and the flow rows have no figure yet.
 
@@ -125,7 +125,7 @@ In the gated variant the control row includes the switched predecoders and row s
 
 ### Margins and crossings
 
-`make margins` runs the cell and sense benches with 300 fixed-seed samples at the two worst corners of each. The lowest mean - 3 sigma is 176.4 mV for the assisted read SNM (ff_hot, limit 120 mV), 35.0 mV for the read SNM at Va = Vmax = 1.32 V (ff_hot, limit 30 mV) and 391.1 mV for the write margin (ss_cold, limit 100 mV), and the largest offset sigma is 7.26 mV (ss_cold). The run took 1944 s of wall time and 5647 s of CPU time on three jobs. The margins record in doc/ gives every figure with its command. The crossings record in doc/ gives the bitcell and sense benches at the corners and supplies that the specification's ranges allow beyond the locked corners. Every row is met there. The whole-macro benches have not been run at the crossings yet.
+`make margins` runs the cell and sense benches with 300 fixed-seed samples at the two worst corners of each. The lowest mean - 3 sigma is 176.4 mV for the assisted read SNM (ff_hot, limit 120 mV), 35.0 mV for the read SNM at Va = Vmax = 1.32 V (ff_hot, limit 30 mV) and 391.1 mV for the write margin (ss_cold, limit 100 mV), and the largest offset sigma is 7.26 mV (ss_cold). The run took 1944 s of wall time and 5647 s of CPU time on three jobs. The margins record in doc/ gives every figure with its command. The crossings record in doc/ gives the bitcell, sense-amplifier, read and powerup benches at the corners and supplies that the specification's ranges allow beyond the locked corners. Every row is met there, the closest being the write pulse at Va = Vmax (0.74 ns at ss, -40 C, Va = Vmax = 1.32 V, against 0.5 ns) and the power-up word line (91.7 mV at ss_cold, Vmax 1.32 V, against 100 mV). With a 1 ns largest step the power-up run stopped with a time step too small at three crossings at -40 C, and with the 0.5 ns step that the bench now takes all nine power-up runs go through. `make crossings-macro` took 3268 s of wall time and 11,355 s of CPU time on four jobs, and the power-up reruns 4,790 s of CPU time.
 
 ### Run time
 
@@ -144,7 +144,7 @@ The CI run of commit 88c7ed5 took 3741 s (62 min) on eight cores, against the 45
 | wm | 150 | 32 | 0 |
 | all | | 27340 | |
 
-On a machine with N cores the run takes about the total over N, and never less than the longest March run. A whole-macro deck spends over 90% of its time evaluating its PSP devices, and most of its time points sit at the largest step between edges. The supply-ramp benches now need a 1 ns largest step to run through at every corner (see the design failures), which costs about 3,000 s more than the 10 ns step did.
+On a machine with N cores the run takes about the total over N, and never less than the longest March run. A whole-macro deck spends over 90% of its time evaluating its PSP devices, and most of its time points sit at the largest step between edges. The supply-ramp benches need a short largest step to run through at every corner and crossing (see the design failures): 1 ns cost about 3,000 s more than the 10 ns step did, and the 0.5 ns step that the power-up bench now takes to run through at the cold crossings brings its five runs to 3,021 s (`signoff sim` of the power-up bench at every corner on five jobs).
 
 ## Setting up
 

@@ -123,15 +123,15 @@ Each figure below is from one run on the schematic, made by the command in the l
 | periphery | read | ss_cold, Va = Vmax = 1.32 V | 0 wrong bits, 0 changed Q, 0 back-to-back errors, written bitline 3.59 mV | pass | C14 |
 | periphery | read | ss_cold, Va = Vmax = 1.32 V | 3.18 ns (access_1v08), write pulse 0.74 ns (write_pulse_1v08) | pass | C14 |
 | periphery | read | ss_cold, TM_NOASSIST, Va = Vmax = 1.32 V | 0 wrong bits (noassist_read), rails 16.79 mV from Va (noassist_rails) | pass | C14 |
-| Va-present detector | powerup | ss_hot, Va 0.8 V, Vmax 1.08 V | 54.9 mV (powerup, at most 100 mV) | pass | C12 |
-| Va-present detector | powerup | ff_cold, Va = Vmax = 1.32 V | no figure: stopped with a time step too small at 3.50 us, during the Va ramp | miss | C12 |
-| Va-present detector | powerup | ff_wcs, Va = Vmax = 1.32 V | 18.8 mV (powerup) | pass | C12 |
-| Va-present detector | powerup | ss_bcs, Va 0.8 V, Vmax 1.08 V | no figure: stopped with a time step too small at 3.99 us, at the end of the Va ramp | miss | C12 |
-| Va-present detector | powerup | ss_cold, Va 0.8 V, Vmax 1.32 V | no figure: stopped with a time step too small at 4.94 us, 0.94 us after the Va ramp | miss | C13 |
-| Va-present detector | powerup | ff_hot, Va 0.8 V, Vmax 1.32 V | 19.1 mV (powerup) | pass | C13 |
-| Va-present detector | powerup | sf_cold, Va 0.8 V, Vmax 1.32 V | 81.5 mV (powerup) | pass | C13 |
-| Va-present detector | powerup | fs_hot, Va 0.8 V, Vmax 1.32 V | 25.7 mV (powerup) | pass | C13 |
-| Va-present detector | powerup | ss_cold, Va = Vmax = 1.32 V | 91.2 mV (powerup) | pass | C14 |
+| Va-present detector | powerup | ss_hot, Va 0.8 V, Vmax 1.08 V | 54.9 mV (powerup, at most 100 mV) | pass | C15 |
+| Va-present detector | powerup | ff_cold, Va = Vmax = 1.32 V | 64.2 mV (powerup); with the 1 ns step of C12 the run stopped with a time step too small at 3.50 us | pass | C15 |
+| Va-present detector | powerup | ff_wcs, Va = Vmax = 1.32 V | 18.8 mV (powerup) | pass | C15 |
+| Va-present detector | powerup | ss_bcs, Va 0.8 V, Vmax 1.08 V | 90.9 mV (powerup); with the 1 ns step of C12 the run stopped at 3.99 us | pass | C15 |
+| Va-present detector | powerup | ss_cold, Va 0.8 V, Vmax 1.32 V | 91.7 mV (powerup); with the 1 ns step of C13 the run stopped at 4.94 us | pass | C16 |
+| Va-present detector | powerup | ff_hot, Va 0.8 V, Vmax 1.32 V | 19.1 mV (powerup) | pass | C16 |
+| Va-present detector | powerup | sf_cold, Va 0.8 V, Vmax 1.32 V | 81.9 mV (powerup) | pass | C16 |
+| Va-present detector | powerup | fs_hot, Va 0.8 V, Vmax 1.32 V | 25.7 mV (powerup) | pass | C16 |
+| Va-present detector | powerup | ss_cold, Va = Vmax = 1.32 V | 91.7 mV (powerup) | pass | C17 |
 
 | Command | What was run |
 |---|---|
@@ -146,6 +146,9 @@ Each figure below is from one run on the schematic, made by the command in the l
 | C12 | `signoff sim crossings/lipdualsupplysram_crossings.toml read powerup --corner ss_hot,ff_cold,ff_wcs,ss_bcs -j 4 --out build/crossings/macro` |
 | C13 | `signoff sim crossings/lipdualsupplysram_crossings.toml read powerup --corner ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.8 --at vmax=1.32 -j 4 --out build/crossings/macro_vmax` |
 | C14 | `signoff sim crossings/lipdualsupplysram_crossings.toml read powerup --corner ss_cold --at vdd=1.32 --at vmax=1.32 -j 4 --out build/crossings/macro_top` |
+| C15 | `signoff sim crossings/lipdualsupplysram_crossings.toml powerup --corner ss_hot,ff_cold,ff_wcs,ss_bcs -j 2 --out build/crossings/pu_macro` |
+| C16 | `signoff sim crossings/lipdualsupplysram_crossings.toml powerup --corner ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.8 --at vmax=1.32 -j 4 --out build/crossings/pu_macro_vmax` |
+| C17 | `signoff sim crossings/lipdualsupplysram_crossings.toml powerup --corner ss_cold --at vdd=1.32 --at vmax=1.32 -j 1 --out build/crossings/pu_macro_top` |
 
 No bitcell or sense-amplifier row is missed at any crossing. The lowest figure is the read SNM at ff_wcs, Va = Vmax = 1.32 V (90.4 mV without mismatch). The bitcell bench holds no resistor or capacitor, so ff_wcs and ss_bcs give exactly the figures of ff_hot and ss_cold, and that case is the read_snm_top_1v32 row at ff_hot (mean - 3 sigma 31.6 mV in CI's 30 samples, 35.0 mV in 300). The offset bench feeds the latch through kit poly resistors and loads the bitlines with MIM capacitors, but every sample at ff_wcs and ss_bcs gave the offset of the same sample at ff_hot and ss_cold, so the passive corners move the flip point by less than the search's 0.29 mV step. Vmax reaches the offset bench only through the column cell, whose word line is low, and at Vmax 1.32 V every sample again gave its offset at Vmax 1.08 V.
 
@@ -181,12 +184,12 @@ The bitcell rows were also run with their 30 fixed-seed samples at every crossin
 
 Every row of the read bench is met at every crossing, with TM_NOASSIST at 0 and at 1. The figures closest to their limits are the write pulse at Va = Vmax (0.74 ns at ss_cold, Va = Vmax = 1.32 V, and 0.77 ns at ff_cold, Va = Vmax = 1.08 V, against 0.5 ns), the access at Va = Vmax = 1.08 V (3.63 ns at ss_hot against 4 ns) and the rails with TM_NOASSIST (16.79 mV at ss_cold, Va = Vmax = 1.32 V, against 30 mV). The interlock lead is 0.70 ns or more (ff_wcs).
 
-The powerup row is missed at three crossings, because the run stopped with a time step too small and so gave no figure:
+With its former 1 ns largest step the power-up run stopped with a time step too small at three crossings, and so gave no figure:
 
 - ff_cold, Va = Vmax = 1.32 V: 3.50 us into the run, with Va at about 0.66 V on its ramp
 - ss_bcs, Va 0.8 V, Vmax 1.08 V: 3.99 us, at the end of the Va ramp
 - ss_cold, Va 0.8 V, Vmax 1.32 V: 4.94 us, 0.94 us after Va reached 0.8 V
 
-Each run reported a step of 1.25e-21 s at the clock pin (clk). All three are at -40 C, while sf_cold at Va 0.8 V, Vmax 1.32 V and ss_cold at Va = Vmax = 1.32 V ran through. Over the part that ran, the highest word line was 64.1 mV, 90.7 mV and 91.2 mV, each within the first 0.5 us as Vmax rose, but a stopped run does not count as a pass. The stops were not investigated (see the design failures). The highest figure of a complete run is 91.2 mV at ss_cold, Va = Vmax = 1.32 V, against 100 mV.
+Each run reported a step of 1.25e-21 s at the clock pin (clk), as the diverged-step stops in the design failures did. With the step halved to 0.5 ns, the bench's present setting, C15 to C17 ran the power-up bench again at all nine crossings, and every run went through with the powerup row met. The highest word line is 91.7 mV at ss_cold with Vmax 1.32 V, against 100 mV, and it falls within the first 0.5 us as Vmax rises, so Va does not move it. C15 to C17 took 4,790 s of analysis time in all (longest run 600 s, at ss_hot). The circuit is the one of C12 to C14, so their read figures stand.
 
 At the supply crossings the read bench runs at one condition, and the table holds the rows that the crossing moves: the rows at Va 0.8 V, Vmax 1.08 V taken to Vmax 1.32 V, and the rows at Va = Vmax = 1.08 V taken to 1.32 V. The TM_NOASSIST rows start at Va 0.9 V, so their lines at Va 0.8 V, Vmax 1.32 V lie below the rows' own range. signoff judged every row at the run's condition and printed access_1v08 as missed for C13 (10.11 ns against 4 ns at Va 0.8 V). That line does not apply, because the row is at Va = Vmax = 1.08 V. The written bitline is judged as printed, so it has a figure in every run, down to 0.53 mV.

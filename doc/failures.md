@@ -137,4 +137,4 @@ The variant is not kept, because its supply-ramp, wake, 0.8 V read and leak runs
 With the largest step of the march bench raised from 0.2 ns to 0.3 ns, the run at ss_cold, Va 0.8 V, Vmax 1.08 V stopped with a time step too small at 2.109 us of 2.338 us (`signoff sim` of the march bench, cause unrecorded). Cut copies of 24 cycles had run through at ss_cold (Va 0.8 V and 0.7 V) and ff_hot with 2% to 16% fewer iterations. The bench keeps 0.2 ns.
 
 ## Power-up runs stopped at the cold crossings
-The power-up run stopped with a time step too small at three crossings (`make crossings-macro`, commands C12 and C13 of the crossings record): at ff, -40 C, best-case passives, Va = Vmax = 1.32 V, 3.50 us into the run as Va ramped, at ss, -40 C, best-case passives, Va 0.8 V, Vmax 1.08 V, at 3.99 us near the end of the Va ramp, and at ss_cold with Va 0.8 V, Vmax 1.32 V, at 4.94 us. Each reported a step of 1.25e-21 s at the clock pin, as the stops of the diverged-step class did, but the runs were not examined and the cause is not known. The same bench ran through at sf_cold with Va 0.8 V, Vmax 1.32 V and at ss_cold with Va = Vmax = 1.32 V. Nothing is fixed yet, and the powerup row counts as missed at those three crossings.
+The power-up run stopped with a time step too small at three crossings (`make crossings-macro`, commands C12 and C13 of the crossings record): at ff, -40 C, best-case passives, Va = Vmax = 1.32 V, 3.50 us into the run as Va ramped, at ss, -40 C, best-case passives, Va 0.8 V, Vmax 1.08 V, at 3.99 us near the end of the Va ramp, and at ss_cold with Va 0.8 V, Vmax 1.32 V, at 4.94 us. Each reported a step of 1.25e-21 s at the clock pin, as the stops of the diverged-step class did. The same bench ran through at sf_cold with Va 0.8 V, Vmax 1.32 V and at ss_cold with Va = Vmax = 1.32 V. With the largest step halved to 0.5 ns and nothing else changed, all three decks that signoff sim wrote ran through, with highest word lines of 64.2 mV, 90.9 mV and 91.7 mV in 761 s to 828 s of analysis time (hand runs), so the stops belong to the diverged-step class. The power-up bench now takes at most 0.5 ns a step, which doubles its run time.
