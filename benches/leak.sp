@@ -12,19 +12,9 @@ lipdualsupplysram standby leakage testbench
 * supplies, measured
 VVA  va   0 {vdd}
 VVMX vmax 0 {vmax}
-VBEN vben 0 {vdd}
 
-* standby entered by one rising clock with CE low, then the clock held low
-VCK ckin 0 pwl(0 0 1u 0 1.0001u {vdd} 1.01u {vdd} 1.0101u 0)
-VLO lo 0 0
-VHI hi 0 {vdd}
-XBCK clk  ckin vben 0 sg13g2_buf_1
-XBCE ce   lo vben 0 sg13g2_buf_1
-XBWE we   lo vben 0 sg13g2_buf_1
-XBTM tmp  lo vben 0 sg13g2_buf_1
-XBAL alo  lo vben 0 sg13g2_buf_1
-XBDL dlo  lo vben 0 sg13g2_buf_1
-XBDH dhi  hi vben 0 sg13g2_buf_1
+* standby entry
+.include $ROOT/benches/standby_entry.inc
 
 XMAC clk ce we alo alo alo alo dhi dlo dhi dlo dhi dlo dhi dlo dhi dlo dhi dlo dhi dlo dhi dlo tmp
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 va vmax 0 lds_macro
