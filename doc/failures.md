@@ -138,3 +138,10 @@ With the largest step of the march bench raised from 0.2 ns to 0.3 ns, the run a
 
 ## Power-up runs stopped at the cold crossings
 The power-up run stopped with a time step too small at three crossings (`make crossings-macro`, commands C12 and C13 of the crossings record): at ff, -40 C, best-case passives, Va = Vmax = 1.32 V, 3.50 us into the run as Va ramped, at ss, -40 C, best-case passives, Va 0.8 V, Vmax 1.08 V, at 3.99 us near the end of the Va ramp, and at ss_cold with Va 0.8 V, Vmax 1.32 V, at 4.94 us. Each reported a step of 1.25e-21 s at the clock pin, as the stops of the diverged-step class did. The same bench ran through at sf_cold with Va 0.8 V, Vmax 1.32 V and at ss_cold with Va = Vmax = 1.32 V. With the largest step halved to 0.5 ns and nothing else changed, all three decks that signoff sim wrote ran through, with highest word lines of 64.2 mV, 90.9 mV and 91.7 mV in 761 s to 828 s of analysis time (hand runs), so the stops belong to the diverged-step class. The power-up bench now takes at most 0.5 ns a step, which doubles its run time.
+
+## Gated variant merged with the larger word-line supply
+The standby-gated variant (hold-leakage attempt 11, branch wip-gate2) was merged with the eight word-line supply switch pairs, the larger word-line driver decoupling and the shorter bench steps, and then met three failures (signoff sim of each bench, with hand runs for the waveforms):
+
+- The read run at ss, -40 C, Va 0.8 V counted 16 wrong bits. The A0 register took the next address, because its second and third clock inverters ran from the switched supply, which sags to 0.70 V, and delayed CK and CKN past the 1 ns input hold. Both inverters are back on Va, and the run reads every bit with an access of 12.20 ns. CKN still falls about 0.2 ns after A0 moves, and no bench checks that hold margin.
+- The power-up run stopped with a time step too small at tt, sf, -40 C and ss, -40 C, because the registered enable came up high during the Va ramp and opened the header as the reset released. The reset now clears that enable, and all three runs go through (56.4, 52.0 and 46.5 mV).
+- Three wake runs at ss, -40 C, Va 0.8 V still stop as the header opens, and the two runs at Va 1.08 V that start the switched supply high see a false first clock edge from the bench's clock buffer and count 24 wrong bits. Neither cause has been found, so the gating is not in this design and leaks 3.74 nA a bit there.
