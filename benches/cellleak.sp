@@ -11,8 +11,8 @@ Vnw0 vnw0 0 {vmax}
 Vbl0 bl0 0 {vdd}
 Vblb0 blb0 0 {vdd}
 
-xone bl1 blb1 wl vmc1 vnw1 0 lds_bitcell
-xzero bl0 blb0 wl vmc0 vnw0 0 lds_bitcell
+xone bl1 blb1 wl vmc1 vnw1 0 0 lds_bitcell
+xzero bl0 blb0 wl vmc0 vnw0 0 0 lds_bitcell
 
 * data states
 .ic v(xone.q)={vdd} v(xone.qb)=0 v(xzero.q)=0 v(xzero.qb)={vdd}

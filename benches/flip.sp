@@ -17,7 +17,7 @@ Vblb blb 0 pwl(0 {vdd} 20n {vdd} 20.01n 0)
 Vwl wl 0 pwl(0 0 1n 0 1.01n {wl90} {1.01n+width} {wl90} {1.02n+width} 0
 + 30n 0 30.01n {wl90} {30.01n+width} {wl90} {30.02n+width} 0)
 
-xcell bl blb wl vmc vnw 0 lds_bitcell
+xcell bl blb wl vmc vnw 0 0 lds_bitcell
 
 * start holding Q high
 .ic v(xcell.q)={vdd} v(xcell.qb)=0

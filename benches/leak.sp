@@ -27,8 +27,8 @@ VCVA cva 0 {vdd}
 VCMC cmc 0 {vdd}
 VCNW cnw 0 {vmax}
 VCWL cwl 0 0
-XCEL1 cva cva cwl cmc cnw 0 lds_bitcell
-XCEL0 cva cva cwl cmc cnw 0 lds_bitcell
+XCEL1 cva cva cwl cmc cnw 0 0 lds_bitcell
+XCEL0 cva cva cwl cmc cnw 0 0 lds_bitcell
 .ic v(xcel1.q)={vdd} v(xcel1.qb)=0 v(xcel0.q)=0 v(xcel0.qb)={vdd}
 
 .control

@@ -18,7 +18,7 @@ XRBLB BLB_SRC BLB 0 rppd w=0.5u l=3.8u
 * column cell
 * One cell of the column with its word line low and its supply at Vmax, as during a read.
 * The other 15 cells add under 3 fF and are left in the MIM below.
-XCELL BL BLB 0 VMAX VMAX 0 lds_bitcell
+XCELL BL BLB 0 VMAX VMAX 0 0 lds_bitcell
 
 * bitline load
 * 25 fF of MIM for the cells, 60 um of Metal2 and the precharge devices

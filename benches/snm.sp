@@ -7,7 +7,7 @@ Vwl wl 0 {vdd}
 Vbl bl 0 {vdd}
 Vblb blb 0 {vdd}
 
-xcell bl blb wl vmc vnw 0 lds_bitcell
+xcell bl blb wl vmc vnw 0 0 lds_bitcell
 
 * node forcing
 * Each storage node is forced through a resistor that is switched between 1 ohm and 1e12 ohm

@@ -11,7 +11,7 @@ Vblb blb 0 pwl(0 {vdd} 2200n {vdd} 2210n 0)
 * slow word-line ramps, close to a DC sweep
 Vwl wl 0 pwl(0 0 2000n {vmax} 2100n {vmax} 2150n 0 2300n 0 4300n {vmax} 4400n {vmax})
 
-xcell bl blb wl vmc vnw 0 lds_bitcell
+xcell bl blb wl vmc vnw 0 0 lds_bitcell
 
 * start holding Q high
 .ic v(xcell.q)={vdd} v(xcell.qb)=0

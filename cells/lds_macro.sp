@@ -49,22 +49,22 @@ XWD14 WLB14 WLENB RST WL14 VWL VA VSS lds_wldrv
 XWD15 WLB15 WLENB RST WL15 VWL VA VSS lds_wldrv
 
 * columns
-XCOL0 BL0 BLB0 VMC0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR0 Q0 VA VMAX VSS lds_column
-XCOL1 BL1 BLB1 VMC1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR1 Q1 VA VMAX VSS lds_column
-XCOL2 BL2 BLB2 VMC2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR2 Q2 VA VMAX VSS lds_column
-XCOL3 BL3 BLB3 VMC3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR3 Q3 VA VMAX VSS lds_column
-XCOL4 BL4 BLB4 VMC4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR4 Q4 VA VMAX VSS lds_column
-XCOL5 BL5 BLB5 VMC5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR5 Q5 VA VMAX VSS lds_column
-XCOL6 BL6 BLB6 VMC6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR6 Q6 VA VMAX VSS lds_column
-XCOL7 BL7 BLB7 VMC7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR7 Q7 VA VMAX VSS lds_column
-XCOL8 BL8 BLB8 VMC8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR8 Q8 VA VMAX VSS lds_column
-XCOL9 BL9 BLB9 VMC9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR9 Q9 VA VMAX VSS lds_column
-XCOL10 BL10 BLB10 VMC10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR10 Q10 VA VMAX VSS lds_column
-XCOL11 BL11 BLB11 VMC11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR11 Q11 VA VMAX VSS lds_column
-XCOL12 BL12 BLB12 VMC12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR12 Q12 VA VMAX VSS lds_column
-XCOL13 BL13 BLB13 VMC13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR13 Q13 VA VMAX VSS lds_column
-XCOL14 BL14 BLB14 VMC14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR14 Q14 VA VMAX VSS lds_column
-XCOL15 BL15 BLB15 VMC15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR15 Q15 VA VMAX VSS lds_column
+XCOL0 BL0 BLB0 VMC0 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR0 Q0 VA VMAX VSS lds_column
+XCOL1 BL1 BLB1 VMC1 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR1 Q1 VA VMAX VSS lds_column
+XCOL2 BL2 BLB2 VMC2 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR2 Q2 VA VMAX VSS lds_column
+XCOL3 BL3 BLB3 VMC3 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR3 Q3 VA VMAX VSS lds_column
+XCOL4 BL4 BLB4 VMC4 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR4 Q4 VA VMAX VSS lds_column
+XCOL5 BL5 BLB5 VMC5 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR5 Q5 VA VMAX VSS lds_column
+XCOL6 BL6 BLB6 VMC6 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR6 Q6 VA VMAX VSS lds_column
+XCOL7 BL7 BLB7 VMC7 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR7 Q7 VA VMAX VSS lds_column
+XCOL8 BL8 BLB8 VMC8 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR8 Q8 VA VMAX VSS lds_column
+XCOL9 BL9 BLB9 VMC9 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR9 Q9 VA VMAX VSS lds_column
+XCOL10 BL10 BLB10 VMC10 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR10 Q10 VA VMAX VSS lds_column
+XCOL11 BL11 BLB11 VMC11 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR11 Q11 VA VMAX VSS lds_column
+XCOL12 BL12 BLB12 VMC12 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR12 Q12 VA VMAX VSS lds_column
+XCOL13 BL13 BLB13 VMC13 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR13 Q13 VA VMAX VSS lds_column
+XCOL14 BL14 BLB14 VMC14 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR14 Q14 VA VMAX VSS lds_column
+XCOL15 BL15 BLB15 VMC15 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR15 Q15 VA VMAX VSS lds_column
 
 * wiring estimates
 XW0 BL0 BLB0 VMC0 WL0 VWL GMAXC GVAC VSS lds_wires

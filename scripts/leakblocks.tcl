@@ -49,8 +49,8 @@ proc split_column {lines} {
     foreach line $lines {
         if {[regexp {^\.subckt lds_column (.*) VA VMAX VSS$} $line -> pins]} {
             set header ".subckt lds_column_split $pins VA_SW VMAX_SW VA_PW VA_SA VMAX_CELL VSS"
-        } elseif {[regexp {^XC(\d+) BL BLB (WL\d+) VMC VMAX VSS lds_bitcell$} $line -> row wordline]} {
-            lappend body "XC$row BLC BLBC $wordline VMCC VMAX_CELL VSS lds_bitcell"
+        } elseif {[regexp {^XC(\d+) BL BLB (WL\d+) VMC VMAX VSSC VSS lds_bitcell$} $line -> row wordline]} {
+            lappend body "XC$row BLC BLBC $wordline VMCC VMAX_CELL VSSC VSS lds_bitcell"
             incr cells
         } elseif {[regexp {^XSW (\S+ \S+ \S+) VA VMAX lds_railsw$} $line -> nodes]} {
             lappend body "XSW $nodes VA_SW VMAX_SW lds_railsw"

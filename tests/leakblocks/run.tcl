@@ -29,7 +29,7 @@ puts "case  leakblocks_design"
 lassign [write_netlist $script [file join $root cells] $output] status messages
 report "leakblocks_design exit" [expr {$status == 0}] "exit status $status"
 set lines [netlist_lines $output]
-set cells [llength [lsearch -all -regexp $lines {^XC\d+ BLC BLBC WL\d+ VMCC VMAX_CELL VSS lds_bitcell$}]]
+set cells [llength [lsearch -all -regexp $lines {^XC\d+ BLC BLBC WL\d+ VMCC VMAX_CELL VSSC VSS lds_bitcell$}]]
 report "leakblocks_design cells" [expr {$cells == 16}] "$cells bitcells behind the ammeters, expected 16"
 set columns [llength [lsearch -all -regexp $lines {^XCOL\d+ .* lds_column_split$}]]
 report "leakblocks_design columns" [expr {$columns == 16}] "$columns split columns, expected 16"
