@@ -28,12 +28,14 @@ end
 
 * check every bit of a word against its phase just before the next rising clock
 * phase 1 is 5555 (bit c is 1 for even c), phase 0 is aaaa; unknown counts as wrong
-compose chkcyc values 2 3 4 5 6 7 10 11
-compose chkword values 0 1 0 1 1 1 1 0
-let wrong = 0*vector(8)
+* Q's distance from the rail of its expected level is taken at the same instants
+compose chkcyc values 2 3 4 5 6 7 10 11 8 9
+compose chkword values 0 1 0 1 1 1 1 0 1 1
+let wrong = 0*vector(10)
 let unknown_bits = 0
+let q_rail_mv = 0
 let k = 0
-while k < 8
+while k < 10
   let cyc = chkcyc[k]
   let ts = tck[cyc+1] - 0.1n
   let bit = 0
@@ -56,12 +58,16 @@ while k < 8
     if got <> expect
       let wrong[k] = wrong[k] + 1
     end
+    let dist = 1000*abs(qs - expect*vsup)
+    if dist > q_rail_mv
+      let q_rail_mv = dist
+    end
     let bit = bit + 1
   end
   let k = k + 1
 end
 let errors = wrong[0] + wrong[1] + wrong[2] + wrong[3]
-let hold_errors = wrong[4] + wrong[5]
+let hold_errors = wrong[4] + wrong[5] + wrong[8] + wrong[9]
 let b2b_errors = wrong[6] + wrong[7]
 
 * access: rising clock to Q at half Va, columns 14 and 15, on every read that changes Q
@@ -241,6 +247,7 @@ echo "errors = $&errors"
 echo "unknown_bits = $&unknown_bits"
 echo "hold_errors = $&hold_errors"
 echo "b2b_errors = $&b2b_errors"
+echo "q_rail_mv = $&q_rail_mv"
 echo "access_ns = $&access_ns"
 echo "split_mv = $&split_mv"
 echo "written_bl_mv = $&written_bl_mv"

@@ -59,16 +59,18 @@ XPDN Q        RESET PDN_MID VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.3p pd=
 XPDE PDN_MID  SAE   VSS     VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.3p as=0.51p pd=3.4u ps=3.68u
 
 * Q keeper, off while a read drives Q
-* long and narrow, it only holds Q between reads
-XKEEPP1 Q        QB   KEEP_P   VA  sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.06p pd=1.28u ps=1.0u
-* clock device of the pull-up keeper
-XKEEPP2 KEEP_P   SAE  VA       VA  sg13_lv_pmos w=0.3u l=0.5u ad=0.06p as=0.102p pd=1.0u ps=1.28u
+* It must pull Q back within the low phase after the end of the sense pulse kicks it (the
+* turn-off of the output stage moves Q by 10 to 25 mV at ss, -40 C). Its data device sets the
+* standby leakage when Q is low, so it is 0.2 um long (about 2 nA at ff, 105 C).
+XKEEPP1 Q        QB   KEEP_P   VA  sg13_lv_pmos w=1u l=0.2u ad=0.34p as=0.2p pd=2.68u ps=2.4u
+* clock device of the pull-up keeper, drawn with XKEEPP1 as one strip
+XKEEPP2 KEEP_P   SAE  VA       VA  sg13_lv_pmos w=1u l=0.2u ad=0.2p as=0.34p pd=2.4u ps=2.68u
 * two devices on QB so that the pull-down keeper leaks as a stack
-XKEEPN1 Q        QB   KEEP_N   VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.06p pd=1.28u ps=1.0u
+XKEEPN1 Q        QB   KEEP_N   VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.12p pd=1.88u ps=1.6u
 * second device on QB
-XKEEPN2 KEEP_N   QB   KEEP_NE  VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.06p as=0.06p pd=1.0u ps=1.0u
+XKEEPN2 KEEP_N   QB   KEEP_NE  VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.12p as=0.12p pd=1.6u ps=1.6u
 * clock device of the pull-down keeper
-XKEEPN3 KEEP_NE  SAED VSS      VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.06p as=0.102p pd=1.0u ps=1.28u
+XKEEPN3 KEEP_NE  SAED VSS      VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.12p as=0.204p pd=1.6u ps=1.88u
 
 * Q feedback inverter
 * drives only the keeper gates, 0.26 um long for leakage

@@ -82,13 +82,13 @@ proc matches {got want tolerance} {
 
 # Expected figures, each a value and a tolerance
 set read_late {
-    errors {0 0} unknown_bits {0 0} hold_errors {0 0} b2b_errors {0 0}
+    errors {0 0} unknown_bits {0 0} hold_errors {0 0} b2b_errors {0 0} q_rail_mv {0 0.1}
     access_ns {4.000 0.001} split_mv {200.0 0.1} written_bl_mv {35.0 0.1}
     vmc_gap_mv {25.0 0.1} vwl_gap_mv {20.0 0.1} assist_gap_mv {25.0 0.1} lead_ns {0.490 0.005}
     write_pulse_ns {3.890 0.005}
 }
 set read_early {
-    errors {0 0} unknown_bits {0 0} hold_errors {0 0} b2b_errors {0 0}
+    errors {0 0} unknown_bits {0 0} hold_errors {0 0} b2b_errors {0 0} q_rail_mv {0 0.1}
     access_ns {4.000 0.001} split_mv {180.0 0.1} written_bl_mv {45.0 0.1}
     vmc_gap_mv {20.0 0.1} vwl_gap_mv {25.0 0.1} assist_gap_mv {25.0 0.1} lead_ns {0.440 0.005}
     write_pulse_ns {3.890 0.005}
@@ -110,11 +110,13 @@ set table [list \
     measure_read_late.sp clean $read_late {} \
     measure_read_early.sp clean $read_early {} \
     measure_read_bad_bits.sp clean [dict merge $read_late {
-        errors {1 0} hold_errors {1 0} b2b_errors {1 0} unknown_bits {1 0}
+        errors {1 0} hold_errors {1 0} b2b_errors {1 0} unknown_bits {1 0} q_rail_mv {800.0 0.1}
     }] {} \
     measure_read_q_stuck.sp search [dict merge $read_late {
-        access_ns {999 0} b2b_errors {1 0}
+        access_ns {999 0} b2b_errors {1 0} q_rail_mv {800.0 0.1}
     }] {} \
+    measure_read_q_lifted.sp clean [dict merge $read_late {q_rail_mv {45.0 0.1}}] {} \
+    measure_read_q_sunk.sp clean [dict merge $read_late {q_rail_mv {45.0 0.1}}] {} \
     measure_read_no_sae.sp search [dict merge $read_late {
         split_mv {0 0.1}
     }] {} \
