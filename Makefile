@@ -4,11 +4,36 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/lipdualsupplysram.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all sim-typ corners leak-blocks margins crossings crossings-mismatch crossings-macro test clean
+.PHONY: all layout lvs pex-column presets sim-typ corners leak-blocks margins crossings crossings-mismatch crossings-macro test clean
 
 all: bist
 
 include rtl/bist.mk
+
+# column slice drawn from the kit's device generators, and its picture
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
+COLUMN   := signoff/lds_column.toml
+
+layout:
+	$(MAGIC) layout/lds_column.tcl
+	test -f build/layout/lds_column.gds
+	$(PYTHON) scripts/layout_png.py build/layout/lds_column.gds doc/lds_column.png 1600
+
+# the kit's DRC and the LVS match of the slice
+lvs: layout
+	$(SIGNOFF) run $(COLUMN) --only drc,lvs
+
+# capacitance-only extraction of the slice, written to build/extracted/lds_column.spice
+pex-column: layout
+	$(SIGNOFF) extract $(COLUMN) lds_column
+
+# cell presets of the whole-macro benches, named as in the extracted column
+presets:
+	tclsh scripts/preset.tcl xmac aaaa,5555,aaaa,5555,aaaa,5555,aaaa,5555,aaaa,5555,aaaa,5555,aaaa,5555,aaaa,5555 > benches/leak_preset.inc
+	tclsh scripts/preset.tcl xmac ffff > benches/march_preset.inc
+	tclsh scripts/preset.tcl xmac aaaa > benches/read_preset.inc
+	tclsh scripts/preset.tcl xmac aaaa,aaaa,aaaa,aaaa,aaaa,aaaa,aaaa,aaaa,aaaa,aaaa,5555,aaaa,aaaa,aaaa,aaaa,aaaa > benches/wake_preset.inc
 
 # whole macro through March C- at the typical corner, Va 0.8 V, Vmax 1.2 V
 sim-typ: bist
@@ -78,6 +103,7 @@ test: test-bist
 	tclsh tests/samples/run.tcl
 	tclsh tests/cputime/run.tcl
 	tclsh tests/leakblocks/run.tcl
+	tclsh tests/preset/run.tcl
 
 clean:
 	rm -rf build

@@ -34,17 +34,17 @@ XCEL0 cva cva cwl cmc cnw 0 0 lds_bitcell
 .control
 set num_threads=1
 save va vmax cva cmc cnw i(vva) i(vvmx) i(vcva) i(vcmc) i(vcnw) i(vcwl)
-+ xmac.xcol0.xc0.q xmac.xcol1.xc0.q xmac.xcol0.xc1.q xmac.xcol1.xc1.q xmac.xcol15.xc15.q xcel1.q xcel0.q
++ xmac.xcol0.xc0_q xmac.xcol1.xc0_q xmac.xcol0.xc1_q xmac.xcol1.xc1_q xmac.xcol15.xc15_q xcel1.q xcel0.q
 run
 
 * data still in place: rows alternate aaaa and 5555
 let vsup = va[0]
 let data_errors = 0
-meas tran c00 find v(xmac.xcol0.xc0.q) at=49u
-meas tran c10 find v(xmac.xcol1.xc0.q) at=49u
-meas tran c01 find v(xmac.xcol0.xc1.q) at=49u
-meas tran c11 find v(xmac.xcol1.xc1.q) at=49u
-meas tran cff find v(xmac.xcol15.xc15.q) at=49u
+meas tran c00 find v(xmac.xcol0.xc0_q) at=49u
+meas tran c10 find v(xmac.xcol1.xc0_q) at=49u
+meas tran c01 find v(xmac.xcol0.xc1_q) at=49u
+meas tran c11 find v(xmac.xcol1.xc1_q) at=49u
+meas tran cff find v(xmac.xcol15.xc15_q) at=49u
 meas tran lone1 find v(xcel1.q) at=49u
 meas tran lone0 find v(xcel0.q) at=49u
 if c00 > 0.3*vsup

@@ -67,20 +67,20 @@ XCOL14 BL14 BLB14 VMC14 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL
 XCOL15 BL15 BLB15 VMC15 VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDE SAE GMAXC GVAC DR15 Q15 VA VMAX VSS lds_column
 
 * wiring estimates
-XW0 BL0 BLB0 VMC0 WL0 VWL GMAXC GVAC VSS lds_wires
-XW1 BL1 BLB1 VMC1 WL1 VWL GMAXC GVAC VSS lds_wires
-XW2 BL2 BLB2 VMC2 WL2 VWL GMAXC GVAC VSS lds_wires
-XW3 BL3 BLB3 VMC3 WL3 VWL GMAXC GVAC VSS lds_wires
-XW4 BL4 BLB4 VMC4 WL4 VWL GMAXC GVAC VSS lds_wires
-XW5 BL5 BLB5 VMC5 WL5 VWL GMAXC GVAC VSS lds_wires
-XW6 BL6 BLB6 VMC6 WL6 VWL GMAXC GVAC VSS lds_wires
-XW7 BL7 BLB7 VMC7 WL7 VWL GMAXC GVAC VSS lds_wires
-XW8 BL8 BLB8 VMC8 WL8 VWL GMAXC GVAC VSS lds_wires
-XW9 BL9 BLB9 VMC9 WL9 VWL GMAXC GVAC VSS lds_wires
-XW10 BL10 BLB10 VMC10 WL10 VWL GMAXC GVAC VSS lds_wires
-XW11 BL11 BLB11 VMC11 WL11 VWL GMAXC GVAC VSS lds_wires
-XW12 BL12 BLB12 VMC12 WL12 VWL GMAXC GVAC VSS lds_wires
-XW13 BL13 BLB13 VMC13 WL13 VWL GMAXC GVAC VSS lds_wires
-XW14 BL14 BLB14 VMC14 WL14 VWL GMAXC GVAC VSS lds_wires
-XW15 BL15 BLB15 VMC15 WL15 VWL GMAXC GVAC VSS lds_wires
+XW0 WL0 VWL VSS lds_wires
+XW1 WL1 VWL VSS lds_wires
+XW2 WL2 VWL VSS lds_wires
+XW3 WL3 VWL VSS lds_wires
+XW4 WL4 VWL VSS lds_wires
+XW5 WL5 VWL VSS lds_wires
+XW6 WL6 VWL VSS lds_wires
+XW7 WL7 VWL VSS lds_wires
+XW8 WL8 VWL VSS lds_wires
+XW9 WL9 VWL VSS lds_wires
+XW10 WL10 VWL VSS lds_wires
+XW11 WL11 VWL VSS lds_wires
+XW12 WL12 VWL VSS lds_wires
+XW13 WL13 VWL VSS lds_wires
+XW14 WL14 VWL VSS lds_wires
+XW15 WL15 VWL VSS lds_wires
 .ends

@@ -1,15 +1,9 @@
 * lds_wires
-.subckt lds_wires BL BLB VMC WL VWL GMAX GVA VSS
+.subckt lds_wires WL VWL VSS
 
-* one column's and one row's wiring
-* estimates against VSS, coupling included, from about 0.17 fF/um on Metal2 and 0.15 fF/um
-* on Metal1; each instance carries a sixteenth of the word-line supply's trunk and of the
-* switch gate lines that cross the columns
-CBL  BL  VSS 10f
-CBLB BLB VSS 10f
-CVMC VMC VSS 7f
-CWL  WL  VSS 6f
+* one row's wiring outside the drawn columns
+* the word line from its driver to the first column, about 6 um of Metal3, and a sixteenth of
+* the word-line supply's trunk along the drivers, about 0.17 fF/um on Metal2
+CWL  WL  VSS 1f
 CVWL VWL VSS 0.3f
-CGM  GMAX VSS 0.4f
-CGV  GVA VSS 0.4f
 .ends

@@ -7,8 +7,10 @@ showed to fail, with the fix that the design now carries and the test or run tha
 covers it. Rows DR-11 to DR-13 come from a second reading of the plan. Rows DR-14 to
 DR-17 come from a review of the first landed macro (commit 2925bf8), whose weak rows
 were simulated again where they bind, and rows DR-18 to DR-22 from a review by reading
-of the planned access and standby changes, with estimates by hand. Where a fix is not
-built yet, its row says so. Project rows
+of the planned access and standby changes, with estimates by hand. Rows DR-23 to DR-27
+come from a reading of the plan to draw the column slice against the landed circuit and
+the sign-off command's help, and rows DR-28 and DR-29 from runs of the landed macro at
+conditions that no row covered. Where a fix is not built yet, its row says so. Project rows
 are rows of ``signoff/lipdualsupplysram.toml`` that the project adds to the
 specification's own.
 
@@ -292,6 +294,69 @@ specification's own.
        standby gating.
      - Project row ``standby_wake`` at every corner, printing VWL's standby level
        and the first access's gaps and written bitline.
+   * - DR-23
+     - A configuration of kind analog that gives lds_column only its own file as the
+       schematic cannot run LVS, extraction or its bench, because that file includes none
+       of its four leaves; listing the leaves instead asks a layout of each.
+     - high
+     - ``signoff/lds_column.toml`` names lds_column in one cell whose schematic is the
+       list of its own file and its four leaves' files, lists no leaf, and carries the
+       five corners itself.
+     - ``signoff run signoff/lds_column.toml``: DRC, LVS, extraction and
+       ``column_split`` at every corner.
+   * - DR-24
+     - Once the column takes its layout, its nets are flat and renamed (x1/n becomes
+       x1_n), and signoff renames probes only below an instance that the deck itself
+       holds, so the cell presets and the leak bench's probes would name missing nodes
+       and void every whole-macro run.
+     - high
+     - ``scripts/preset.tcl`` writes the extracted names (xmac.xcol0.xc0_q) by default
+       and the dotted ones with ``-schematic``; the leak bench probes the extracted names.
+       The pending list keeps a row that starts with 'tool:' for the nested probes.
+     - Logs of the first read and March runs on the extracted slice, free of "IC on
+       non-existent node"; every read and March row with a figure.
+   * - DR-25
+     - All 16 columns take the extraction, because signoff swaps a subcircuit by name,
+       and an lds_wires trimmed per column would also strip the VWL trunk.
+     - high
+     - Every column is the extracted slice. lds_wires keeps only the word line from its
+       driver to the first column and a sixteenth of the VWL trunk.
+     - The extracted-against-schematic table in the README with the wiring capacitance
+       of BL, BLB, VMC and a word line.
+   * - DR-26
+     - A slip in a column leaf's SPICE moves no simulated figure once the column is
+       simulated from its layout, and a layout fault aimed at a whole-macro row either
+       keeps the old layout or breaks LVS.
+     - high
+     - The layout fault sits in ``signoff/lds_column.toml`` with ``build = "make
+       layout"`` and is caught by LVS. The circuit fault is in lds_bitcell, which the
+       cell benches still simulate from its schematic.
+     - Both faults in CI: ``equaliser_via_missing`` (LVS) and ``bitcell_widths_swapped``
+       (``read_snm_top_1v32``).
+   * - DR-27
+     - The extracted slice adds devices to every whole-macro run, and CI already took
+       52 to 62 minutes.
+     - medium
+     - ci_time stays on the pending list with the CPU time of each bench; CI stays under
+       75 minutes. The March run at ss_cold, Va 0.7 V was timed on the extracted slice
+       before the rest of the work.
+     - The README's run-time table from the CI run with the slice drawn.
+   * - DR-28
+     - The 6 ns clock reaches down to Va 1.0 V, where no row read; at ss_cold, Va 1.0 V
+       the sense pulse ended at the next rising clock.
+     - medium
+     - The read bench also runs at Va 1.0 V, Vmax 1.08 V. The sense pulse now lasts six
+       stages of the delay chain instead of eight.
+     - Project rows ``read_errors_1v0`` and ``access_1v0`` at every corner.
+   * - DR-29
+     - Q was held between reads only by a long, weak keeper, so the end of the sense pulse
+       left a held 1 above Va and a held 0 below ground at the next rising clock.
+     - low
+     - A clocked keeper strong enough to restore Q within the low phase (1.0/0.2 um
+       pull-up pair, 0.6 um pull-down stack) and the shorter sense pulse of DR-28.
+     - Project row ``q_hold_rail``: Q's distance from its rail 0.1 ns before each rising
+       clock, at most 20 mV, at every corner.
+
 
 Changes to the plan
 -------------------

@@ -2,8 +2,15 @@
 # Cell preset writer
 
 # check arguments
+# The drawn column is simulated from its flat extraction, where the cell x of column c is
+# reached as xcolC.xcR_q; -schematic writes the hierarchical names of the schematic column.
+set naming extracted
+if {[lindex $argv 0] eq "-schematic"} {
+    set naming schematic
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] != 2} {
-    puts stderr "usage: preset.tcl INSTANCE WORDS"
+    puts stderr "usage: preset.tcl ?-schematic? INSTANCE WORDS"
     puts stderr "  WORDS is one hex word for every row, or 16 words separated by commas (row 0 first)"
     exit 2
 }
@@ -24,17 +31,23 @@ foreach word $words {
 }
 
 # write one .ic line per row
-puts "* cell presets for $instance: [join $words ,] (written by scripts/preset.tcl)"
+puts "* cell presets for $instance, $naming column: [join $words ,] (written by scripts/preset.tcl)"
 set vhigh "{vdd}"
 for {set row 0} {$row < 16} {incr row} {
     set value [scan [lindex $words $row] %x]
     set terms {}
     for {set column 0} {$column < 16} {incr column} {
-        set cell "$instance.xcol$column.xc$row"
-        if {($value >> $column) & 1} {
-            lappend terms "v($cell.q)=$vhigh" "v($cell.qb)=0"
+        if {$naming eq "extracted"} {
+            set q "$instance.xcol$column.xc${row}_q"
+            set qb "$instance.xcol$column.xc${row}_qb"
         } else {
-            lappend terms "v($cell.q)=0" "v($cell.qb)=$vhigh"
+            set q "$instance.xcol$column.xc$row.q"
+            set qb "$instance.xcol$column.xc$row.qb"
+        }
+        if {($value >> $column) & 1} {
+            lappend terms "v($q)=$vhigh" "v($qb)=0"
+        } else {
+            lappend terms "v($q)=0" "v($qb)=$vhigh"
         }
     }
     puts ".ic [join $terms { }]"

@@ -169,17 +169,22 @@ make test
 | crossings-mismatch | bitcell rows with 30 samples at the crossings |
 | crossings-macro | read and powerup benches at the crossings |
 | bist | the co-simulation library of the March C- controller (Verilator, through ngspice's vlnggen) |
-| test | the BIST testbench, the co-simulation smoke decks, the measurement-code tests, the run-time table test and the per-block leakage netlist test |
+| layout | the column slice in Magic from the kit's device generators (build/layout/lds_column.gds) and its picture in doc/ |
+| lvs | the kit's DRC and the LVS match of the slice, through signoff |
+| pex-column | the slice's capacitance-only extraction, build/extracted/lds_column.spice |
+| presets | the cell presets of the whole-macro benches, named as in the extracted column |
+| test | the BIST testbench, the co-simulation smoke decks, the measurement-code tests, the run-time table test, the per-block leakage netlist test and the cell preset writer test |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; lds_column and lds_macro are the levels above |
+| layout/ | the Magic scripts of the column slice, one a block, and lds_column.tcl that stacks them |
 | benches/ | ngspice testbenches, their presets, the bench clock and the SNM post script |
 | crossings/ | the configuration of the crossing corners, for `signoff sim` only |
-| scripts/ | the cell preset writer, the sample table script and the run-time table script |
+| scripts/ | the cell preset writer, the sample table script, the run-time table script, the per-block leakage writer and the layout picture script |
 | rtl/ | the March C- controller and its co-simulation wrapper |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the project's own tests; tests/cases holds their inputs |
-| doc/ | the design review, the design failures, the margins record and the crossings record |
+| signoff/ | the sign-off configurations of the macro and of the drawn slice, the locked limits and the pending list |
+| tests/ | the project's own tests; tests/cases holds their inputs and tests/faults the planted faults |
+| doc/ | the design review, the design failures, the margins, crossings, leakage and run-time records, and the slice's picture |

@@ -145,3 +145,21 @@ The standby-gated variant (hold-leakage attempt 11, branch wip-gate2) was merged
 - The read run at ss, -40 C, Va 0.8 V counted 16 wrong bits. The A0 register took the next address, because its second and third clock inverters ran from the switched supply, which sags to 0.70 V, and delayed CK and CKN past the 1 ns input hold. Both inverters are back on Va, and the run reads every bit with an access of 12.20 ns. CKN still falls about 0.2 ns after A0 moves, and no bench checks that hold margin.
 - The power-up run stopped with a time step too small at tt, sf, -40 C and ss, -40 C, because the registered enable came up high during the Va ramp and opened the header as the reset released. The reset now clears that enable, and all three runs go through (56.4, 52.0 and 46.5 mV).
 - Three wake runs at ss, -40 C, Va 0.8 V still stop as the header opens, and the two runs at Va 1.08 V that start the switched supply high see a false first clock edge from the bench's clock buffer and count 24 wrong bits. Neither cause has been found, so the gating is not in this design and leaks 3.74 nA a bit there.
+
+## Q off its rail at the next rising clock
+At ss, -40 C, Va 1.0 V on the 6 ns clock, a held Q sat 27.7 mV from its rail 0.1 ns before the next rising clock (read bench, `signoff sim` at Va 1.0 V, design with the cells' ground rail). The sense pulse lasted the whole delay chain, which at that supply ends with the rising clock, and the turn-off of the output stage kicked Q just before the edge: the set enable's channel charge lifted a 1, and RESET, discharged only after the delayed enable rose, pumped the floating node between the pull-down pair to -0.2 V and pulled a 0 below ground through the still-open pull-down. The long 0.3/0.5 um keeper could not restore Q in time. Wider keepers alone gave 21.4 mV, swapping the order of the set and reset stacks gave 17.3 mV (with 0.04 ns more access), and also swapping the pull-down stack made it worse (27.1 mV, 39.3 mV with the shorter pulse). The design takes a 1.0/0.2 um keeper pull-up pair, a 0.6 um keeper pull-down stack and a sense pulse of six chain stages in place of eight, which gave 15.6 to 16.9 mV at ss_cold, Va 0.8 V and 1.0 V, on the schematic.
+
+## Merged wells under the cells
+With the cells placed directly on top of the cell-supply switches, the switches' n-well (full width at their top edge) merged with the cells' n-well stripe, and Magic's extraction lost the body of all 32 pull-ups ("Device pmos does not have a compatible substrate node") and reported a parasitic pnp on VMC. The tap row's substrate ties also sat 0.2 um from that well (NW.f). The cells now sit 0.7 um above the switches, with the bitlines and VMC bridged on Metal2, so that the two wells (both on Vmax, each with its own ties) stay apart by more than the same-net spacing.
+
+## Sense bitlines at 0.4 um from the edge
+Drawn with its bitlines at x = 0.4 um, the pitch of the cells, the sense amplifier's Metal1 lanes to its bitline vias came within 0.09 um of its Va strap on the slice edge (M1.b). Its bitlines now run at 0.5 um and meet the precharge block's lines in a widened Metal2 joint at the boundary (without it, M2.a at the step).
+
+## Bitcell pitch and height
+At a pitch of 3.4 to 3.6 um the two 0.5 um pull-up gates and the cross-coupling poly pads could not meet poly spacing or the pad's contact-to-diffusion spacing, so the cell is 4.0 um wide with the pull-ups at 1.5 and 2.5 um. At the generator's default contact spacing the access device's contacts could not land on both the shared bitline edge and the pull-down's storage contact in a 1.2 um cell; the access device is generated with its contacts 0.03 um further out (gate_to_diffcont 0.25). The cell is 4.8 um2, against the 4 um2 that the plan hoped for under logic rules.
+
+## Paint left from an earlier run
+Drawing a block twice in one folder stacked new paint on the old, because Magic reopens the .mag that an earlier run saved (shown as Gat.d errors and doubled devices). The slice script now starts from an empty build folder.
+
+## Sense amplifier wiring across the D track
+A latch quad centred in the slice could not be wired, because the D track at the slice's centre blocks Metal2 across the middle of the diffusion. The quads are off centre with their gate contacts on the outer side, and Metal1 carries the crossings under D.
