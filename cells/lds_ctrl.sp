@@ -193,9 +193,8 @@ XDN2 DSETB DONELB DONEL VA VSS lds_ctrl_nand2
 XDN3 EXT DONEL DONELB VA VSS lds_ctrl_nand2
 
 * sense pulse
-* starts at the falling clock and lasts for six stages of the sense delay chain, so that the
-* sense nodes are restored through the isolation pair and Q's keeper has settled Q again
-* before the next rising clock; the write backstop takes the whole chain
+* starts at the falling clock and lasts for the sense delay chain, so that the sense nodes
+* are restored through the isolation pair before the next rising clock
 XSD1 CK  SD1 VA VSS lds_ctrl_invl
 XSD2 SD1 SD2 VA VSS lds_ctrl_invl
 XSD3 SD2 SD3 VA VSS lds_ctrl_invl
@@ -206,7 +205,7 @@ XSD7 SD6 SD7 VA VSS lds_ctrl_invl
 XSD8 SD7 CKS VA VSS lds_ctrl_invl
 * the read and the end of the pulse are combined ahead of the edge, so that the falling
 * clock reaches SAE through three gates: the first clock inverter, one NAND and the output stage
-XSA0 SD6 RD SENB VA VSS lds_ctrl_nand2
+XSA0 CKS RD SENB VA VSS lds_ctrl_nand2
 XSA0I SENB SEN VA VSS lds_ctrl_inv
 XSA1P SAEB CK1  VA  VA  sg13_lv_pmos w=4.0u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XSA1Q SAEB SEN  VA  VA  sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -39,11 +39,6 @@ proc lds_sense::via2 {x y} {
     patch metal3 $x $y 0.15 0.11
 }
 
-# drop a via1 on a gate contact, its metal1 pad sized for the area rule
-proc lds_sense::gate_via {x y} {
-    via1 $x $y v v
-    rect metal1 [expr {$x - 0.155}] [expr {$y - 0.175}] [expr {$x + 0.11}] [expr {$y + 0.175}]
-}
 
 # stack via1 and via2 on a metal2 pad large enough for its area rule
 # The narrow pad keeps 0.21 um to a track 0.31 um away from the stack centre.
@@ -195,13 +190,6 @@ proc lds_sense::strip_via {d i x} {
     via1 $x $y h v
 }
 
-# extend a strip sideways without a via
-proc lds_sense::strip_to {d i x} {
-    set y [sy $d $i]
-    set x0 [expr {min([dict get $d xs0], $x)}]
-    set x1 [expr {max([dict get $d xs1], $x)}]
-    rect metal1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
-}
 
 # draw a metal1 bar along the gate contacts out to a lane at y
 proc lds_sense::gate_bar {d i0 i1 y} {
@@ -273,7 +261,7 @@ proc lds_sense::draw {P BLX} {
     set c [expr {$P / 2.0}]
 
     # Set diffusion edges and metal2 tracks
-    # The sense core keeps T1 to T6 mirrored about P/2; the output stage below uses its own.
+    # The output stage names its tracks by net; the sense core uses T1 to T6, mirrored about P/2.
     set XL 0.47
     set XR [expr {$P - 0.47}]
     set T1 0.25
@@ -287,7 +275,7 @@ proc lds_sense::draw {P BLX} {
     set SAEX $T1
     set RSTX $T2
     set VSSX $T3
-    set SAEDX $T4
+    set SAEDX [expr {$c - 0.52}]
     set QBX $T5
     set VAX [expr {$c - 0.52}]
 
@@ -322,40 +310,41 @@ proc lds_sense::draw {P BLX} {
     via1 $VSSX 0.30 h v
 
     # Bring Q in from its port
-    rect metal2 [expr {$QX - 0.1}] 0 [expr {$QP + 0.1}] 0.6
+    rect metal2 [expr {$QP - 0.1}] 0 [expr {$QP + 0.1}] 0.6
+    rect metal2 [expr {$QX - 0.1}] 0.3 [expr {$QP + 0.1}] 0.6
 
     # Place the Q pull-down and the keeper pull-down side by side
-    # pdn: Q, RESET, PDN_MID, SAE, VSS; keepn: VSS, SAED, KEEP_NE, QB, KEEP_N, QB, Q
+    # pdn: Q, RESET, PDN_MID, SAE, VSS; keepn: Q, QB, KEEP_N, QB, KEEP_NE, SAED, VSS
     set pdn [place $G(pdn) l $XL 0.75]
     set keepn [place $G(keepn) r $XR 0.75]
-    strip_via $pdn 0 $QX
+    rect metal1 [dict get $pdn xs0] [expr {[sy $pdn 0] - 0.13}] [dict get $keepn xs1] [expr {[sy $pdn 0] + 0.13}]
+    via1 $QX [sy $pdn 0] h v
     gate_pad $T1 [gy $pdn 0] l down
     jog [gy $pdn 0] $T1 $RSTX
     gate_pad $T1 [gy $pdn 1] l up
     via1 $VSSX [sy $pdn 2] h v
-    rect metal1 3.1 0.43 3.4 [sy $keepn 0]
+    bar $keepn [expr {[gy $keepn 0] - 0.13}] [expr {[gy $keepn 1] + 0.13}]
     gate_pad $T6 [gy $keepn 0] r down
-    jog [gy $keepn 0] $T6 $SAEDX
-    bar $keepn [expr {[gy $keepn 1] - 0.13}] [expr {[gy $keepn 2] + 0.13}]
-    gate_pad $T6 [gy $keepn 2] r up
-    jog [gy $keepn 2] $T6 $QBX
-    strip_via $keepn 3 $QX
+    jog [gy $keepn 0] $T6 $QBX
+    extend $keepn 3 [expr {$VSSX - 0.15}]
+    via1 $VSSX [sy $keepn 3] h v
 
     # Place the reset holder and the feedback pull-down
-    # rstr: VSS, SAED, RESET; fbn: VSS, Q, QB_MID, Q, QB
+    # rstr: VSS, SAED, RESET; fbn: QB, Q, QB_MID, Q, VSS
     set rstr [place $G(rstr) l $XL 3.12]
     set fbn [place $G(fbn) r $XR 3.12]
-    rect metal1 [dict get $rstr xs0] [expr {[sy $rstr 0] - 0.13}] [dict get $fbn xs1] [expr {[sy $rstr 0] + 0.13}]
-    via1 $VSSX [sy $rstr 0] h v
+    strip_via $rstr 0 $VSSX
     set ySaedLow 2.85
     bar $rstr [expr {$ySaedLow - 0.11}] [expr {[gy $rstr 0] + 0.13}]
-    lane $ySaedLow 0.17 [expr {$SAEDX + 0.15}]
+    lane $ySaedLow 0.17 [expr {[dict get $keepn pc] + 0.08}]
+    bar $keepn [expr {[gy $keepn 2] - 0.13}] [expr {$ySaedLow + 0.11}]
     via1 $SAEDX $ySaedLow h v
     via1 $RSTX [sy $rstr 1] h v
     extend $rstr 1 1.0
-    via1 $QBX [sy $fbn 2] v v
-    extend $fbn 2 3.0
+    via1 $QBX [sy $fbn 0] h v
+    extend $fbn 0 3.0
     extend $fbn 1 3.0
+    rect metal1 [expr {$VSSX - 0.15}] [expr {[sy $fbn 2] - 0.13}] [dict get $fbn xs1] [expr {[sy $fbn 2] + 0.13}]
     set yQLow 4.74
     bar $fbn [expr {[gy $fbn 0] - 0.13}] [expr {$yQLow + 0.11}]
     lane $yQLow [expr {$QX - 0.15}] [expr {[dict get $fbn pc] + 0.08}]
@@ -384,10 +373,7 @@ proc lds_sense::draw {P BLX} {
     via1 $QX [sy $keepp 0] h v
     bar $keepp [expr {[gy $keepp 1] - 0.13}] [expr {[gy $dlyp 0] + 0.13}]
     via1 $T1 [gy $keepp 1] v v
-    via1 $VAX [sy $keepp 2] h v
-    extend $dlyp 1 [expr {$T6 + 0.15}]
-    via1 $SAEDX [sy $dlyp 1] h v
-    via1 $T6 [sy $dlyp 1] h v
+    strip_via $dlyp 1 $SAEDX
 
     # Place the feedback pull-up beside it, Va shared with the strip
     # fbp: QB, Q, VA
@@ -396,93 +382,83 @@ proc lds_sense::draw {P BLX} {
     extend $fbp 0 3.0
     bar $fbp [sy $keepp 0] [expr {[gy $fbp 0] + 0.13}]
     rect metal1 [dict get $keepp xs1] [expr {[sy $keepp 2] - 0.13}] [dict get $fbp xs0] [expr {[sy $keepp 2] + 0.13}]
+    via1 $T5 [sy $keepp 2] h v
     rect nsd 1.80 [expr {[sy $keepp 2] - 0.15}] 2.50 [expr {[sy $keepp 2] + 0.15}]
     patch nsc 1.95 [sy $keepp 2] 0.08 0.08
     patch nsc 2.35 [sy $keepp 2] 0.08 0.08
 
-    # Hand SAE over to the sense core's track, SAED on to the far side
+    # Take SAE to its riser on the right edge and SAED to the enable gates
     set ySae [expr {[sy $dlyp 1] + 0.42}]
-    lane $ySae [expr {$T1 - 0.15}] [expr {$T5 + 0.15}]
+    lane $ySae [expr {$T1 - 0.15}] [expr {$T6 + 0.15}]
     via1 $T1 $ySae h v
-    via1 $T5 $ySae h v
+    via1 $T6 $ySae h v
     set saeHigh $ySae
     set ySaedMid [expr {$ySae + 0.42}]
-    lane $ySaedMid 0.17 [expr {$T6 + 0.15}]
-    via1 $T6 $ySaedMid h v
+    lane $ySaedMid 0.17 [expr {$SAEDX + 0.15}]
+    via1 $SAEDX $ySaedMid h v
 
-    # Stack the reset and set pairs on one strip, Va in the middle
-    # RESET, SAED, RST_MID, SENSE, VA, SENSEB, SET_MID, SAED, Q
+    # Stack the set and reset pairs on one strip, Va in the middle
+    # Q, SAED, SET_MID, SENSEB, VA, SENSE, RST_MID, SAED, RESET. The sense gates take their
+    # contacts on the right, so one bar on the left joins both enable gates.
     set yb [expr {$ySaedMid + 0.11 + 0.18 + 0.13 - 0.15}]
-    set rste [place $G(sete) l $XL $yb]
-    set rstp [place $G(setp) l $XL [expr {[sy $rste 1] - 0.15}]]
-    set setp [place $G(setp) l $XL [expr {[sy $rstp 1] - 0.15}]]
-    set sete [place $G(sete) l $XL [expr {[sy $setp 1] - 0.15}]]
-    via1 $RSTX [sy $rste 0] h v
-    bar $rste [expr {$ySaedMid - 0.11}] [expr {[gy $rste 0] + 0.13}]
-    set ySense [gy $rstp 0]
-    via1 $T1 $ySense v v
-    rect metal1 [expr {$T1 - 0.155}] [expr {$ySense - 0.175}] [expr {$T1 + 0.11}] [expr {$ySense + 0.175}]
-    rect metal2 0.15 [expr {$ySense - 0.15}] 0.63 [expr {$ySense + 0.15}]
-    via2 $T1 $ySense
-    rect metal3 0.10 [expr {$ySense - 0.11}] [expr {$T4 + 0.15}] [expr {$ySense + 0.11}]
-    via2 $T4 $ySense
-    via1 $VAX [sy $rstp 1] h v
+    set XE [expr {$XL + 2.0}]
+    set sete [place $G(sete) l $XL $yb]
+    set setp [place $G(setp) r $XE [expr {[sy $sete 1] - 0.15}]]
+    set rstp [place $G(setp) r $XE [expr {[sy $setp 1] - 0.15}]]
+    set rste [place $G(sete) l $XL [expr {[sy $rstp 1] - 0.15}]]
+    set xg [dict get $setp pc]
+    strip_via $sete 0 $QX
+    bar $sete [expr {$ySaedMid - 0.11}] [expr {[gy $rste 0] + 0.13}]
     set ySenseb [gy $setp 0]
-    gate_pad $T1 $ySenseb l up
-    jog $ySenseb $T1 $T3
-    set yTop [expr {[sy $sete 1] + 0.42}]
-    bar $sete [expr {[gy $sete 0] - 0.13}] [expr {$yTop + 0.11}]
-    lane $yTop 0.17 [expr {$T6 + 0.15}]
-    via1 $T6 $yTop h v
-    strip_via $sete 1 $QX
+    via1 $xg $ySenseb v v
+    rect metal1 [expr {$xg - 0.11}] [expr {$ySenseb - 0.175}] [expr {$xg + 0.155}] [expr {$ySenseb + 0.175}]
+    rect metal2 [expr {$xg - 0.24}] [expr {$ySenseb - 0.15}] [expr {$xg + 0.24}] [expr {$ySenseb + 0.15}]
+    via2 $xg $ySenseb
+    rect metal3 [expr {$T3 - 0.15}] [expr {$ySenseb - 0.11}] [expr {$xg + 0.15}] [expr {$ySenseb + 0.11}]
+    via2 $T3 $ySenseb
+    via1 $VAX [sy $setp 1] h v
+    set ySense [gy $rstp 0]
+    gate_pad $xg $ySense r up
+    rect metal2 [expr {$xg - 0.1}] [expr {$ySense - 0.15}] [expr {$T4 + 0.1}] [expr {$ySense + 0.15}]
+    via1 $RSTX [sy $rste 1] h v
 
-    # Tie the lower n-well
-    set yt [expr {$yTop + 0.11 + 0.18 - 0.02}]
-    tie_row $P nsd nsc $yt 0.24
-    via1 $VAX [expr {$yt + 0.15}] h v
-    set vaLink [expr {$yt + 0.15}]
-    set nwHigh [expr {$yt + 0.3 + 0.3}]
+    # Join Va above the strip
+    # The lower n-well is tied by the patch beside the keeper, so a lane does for a tie row here.
+    set yVa [expr {[sy $rste 1] + 0.42}]
+    lane $yVa [expr {$T1 - 0.15}] [expr {$T5 + 0.15}]
+    via1 $VAX $yVa h v
+    via1 $T5 $yVa h v
+    set vaLink $yVa
+    set nwHigh [expr {[dict get $rste y1] + 0.31}]
     rect nwell 0 $nwLow $P $nwHigh
 
     # Draw the output stage tracks
     track $SAEX 1.515 [expr {$ySae + 0.15}]
-    track $RSTX [gy $pdn 0] [expr {[sy $rste 0] + 0.15}]
+    track $RSTX [gy $pdn 0] [expr {[sy $rste 1] + 0.15}]
     track $VSSX 0.15 [expr {[sy $dlyn 0] + 0.15}]
-    track $QX 0 [expr {[sy $sete 1] + 0.15}]
-    track $SAEDX [gy $keepn 0] [expr {[sy $dlyp 1] + 0.15}]
-    track $QBX [gy $keepn 2] [expr {[sy $fbp 0] + 0.15}]
-    track $T6 [expr {[sy $dlyp 1] - 0.15}] [expr {$yTop + 0.15}]
-    track $VAX [expr {[sy $keepp 2] - 0.15}] [expr {$yt + 0.3}]
-    set vssHigh 0.30
-    set yJog [expr {$ySenseb + 0.01}]
-    set sLow $ySense
+    track $QX 0.3 [expr {[sy $sete 0] + 0.15}]
+    track $SAEDX [expr {$ySaedLow - 0.15}] [expr {$ySaedMid + 0.15}]
+    track $QBX [gy $keepn 0] [expr {[sy $fbp 0] + 0.15}]
+    track $T5 [expr {[sy $keepp 2] - 0.15}] [expr {$yVa + 0.15}]
+    track $VAX [expr {[sy $setp 1] - 0.15}] [expr {$yVa + 0.15}]
 
-    # Move the sense nodes and Va to the sense core's tracks
-    # The core keeps SENSE and SENSEB off the Va and SAE risers, which run at the slice edges.
-    set SX [expr {$c + 0.52}]
-    set SBX [expr {$c - 0.52}]
-    set yMove [expr {$nwHigh + 0.1}]
-    track $T3 [expr {$yJog - 0.11}] $yMove
-    jog $yMove $T3 $SBX
-    track $T4 [expr {$sLow - 0.15}] $yMove
-    jog $yMove $T4 $SX
+    # Start the Va link up the left edge
+    # Va and SAE rise at the slice edges, clear of the sense tracks at T3 and T4.
+    set SX $T4
+    set SBX $T3
     via1 $T1 $vaLink h v
 
-    # Tie the substrate under the latch
-    set yta [expr {$nwHigh + 0.24}]
-    tie_row $P psd psc $yta
-    stack $T6 [expr {$yta + 0.15}] h narrow
-
-    # Place the lower dummies
-    set yb [expr {$yta + 0.6}]
+    # Place the lower dummies, tied to VSS through the metal3 riser
+    set yb [expr {$nwHigh + 0.31}]
     foreach {side xe} [list l $XL r $XR] {
         set d [place $G(latn) $side $xe $yb]
         set pc [dict get $d pc]
         rect metal1 [expr {min($pc - 0.08, [dict get $d xs0])}] [expr {[sy $d 0] - 0.08}] \
             [expr {max($pc + 0.08, [dict get $d xs1])}] [expr {[sy $d 1] + 0.08}]
-        rect metal1 [expr {$pc - 0.08}] [expr {$yta + 0.15}] [expr {$pc + 0.08}] [sy $d 0]
         set dumLow $d
     }
+    lane [gy $dumLow 0] 1.0 3.0
+    stack $T5 [gy $dumLow 0] h narrow
 
     # Place the latch quad as two strips sharing TAIL
     # Left: SENSEB drain below, SENSE drain above; the right strip is the mirror with the types swapped.
@@ -510,8 +486,8 @@ proc lds_sense::draw {P BLX} {
     # Cross the upper drains to the far tracks
     set yA [expr {[sy $l2 1] + 0.42}]
     set yB [expr {$yA + 0.42}]
-    set XU $T3
-    set XV $T4
+    set XU [expr {$c - 0.52}]
+    set XV [expr {$c + 0.52}]
     strip_via $l2 1 $XU
     strip_via $r2 1 $XV
     track $XU [expr {[sy $l2 1] - 0.15}] [expr {$yB + 0.15}]
@@ -543,9 +519,14 @@ proc lds_sense::draw {P BLX} {
         set pc [dict get $d pc]
         rect metal1 [expr {$pc - 0.08}] [sy $d 1] [expr {$pc + 0.08}] [expr {$ytb + 0.15}]
     }
-    stack $T6 [expr {$ytb + 0.15}] h narrow
-    rect metal3 [expr {$T6 - 0.15}] 0.30 [expr {$T6 + 0.15}] [expr {$ytb + 0.15}]
-    via1 $T3 [expr {$ytb + 0.15}] h v
+    stack $T5 [expr {$ytb + 0.15}] h narrow
+
+    # Run VSS up on metal3 from the bottom rail
+    # It steps from T6 to T5 below the SAE riser so that it does not sit on top of it.
+    rect metal3 [expr {$T5 - 0.15}] [expr {$ytb + 0.04}] [expr {$T6 + 0.15}] [expr {$ytb + 0.26}]
+    rect metal3 [expr {$T6 - 0.15}] 0.30 [expr {$T6 + 0.15}] [expr {$ySaedMid + 0.11}]
+    rect metal3 [expr {$T5 - 0.1}] [expr {$ySaedMid - 0.11}] [expr {$T6 + 0.15}] [expr {$ySaedMid + 0.11}]
+    rect metal3 [expr {$T5 - 0.1}] [expr {$ySaedMid - 0.11}] [expr {$T5 + 0.1}] [expr {$ytb + 0.26}]
 
     # Place the tail on the right, TAIL below and VSS above
     # tail: TAIL, SAE, TAIL_MID, SAE, VSS
@@ -553,20 +534,17 @@ proc lds_sense::draw {P BLX} {
     bar $tail [expr {[gy $tail 0] - 0.13}] [expr {[gy $tail 1] + 0.13}]
     stack $T6 [gy $tail 1] v narrow
     rail SAE [gy $tail 1]
-    via2 $T5 [gy $tail 1]
-    stack $T4 [sy $tail 0] h narrow
+    stack $XV [sy $tail 0] h narrow
     rect metal3 [expr {$T2 - 0.1}] $yTail [expr {$T2 + 0.1}] [sy $tail 0]
-    rect metal3 [expr {$T2 - 0.1}] [expr {[sy $tail 0] - 0.11}] [expr {$T4 + 0.15}] [expr {[sy $tail 0] + 0.11}]
-    extend $tail 2 [expr {$T3 - 0.15}]
-    via1 $T3 [sy $tail 2] h v
-    track $T3 [expr {$ytb + 0.15}] [expr {[sy $tail 2] + 0.15}]
-    set yp [expr {[dict get $tail y1] + 0.31 - 0.7}]
+    rect metal3 [expr {$T2 - 0.1}] [expr {[sy $tail 0] - 0.11}] [expr {$XV + 0.15}] [expr {[sy $tail 0] + 0.11}]
+    via1 $XU [expr {$ytb + 0.15}] h v
+    extend $tail 2 [expr {$XU - 0.15}]
+    via1 $XU [sy $tail 2] h v
+    track $XU [expr {$ytb + 0.15}] [expr {[sy $tail 2] + 0.15}]
 
     # Place the latch pull-ups, gates crossed below
-    set T3 $SBX
-    set T4 $SX
-    set nwTop [expr {$yp + 0.3 + 0.4}]
-    set yP2 [expr {$yp + 0.3 + 0.4}]
+    set nwTop [expr {[dict get $tail y1] + 0.31}]
+    set yP2 $nwTop
     set yP1 [expr {$yP2 + 0.42}]
     set yb [expr {max($yP1 + 0.27, $nwTop + 0.35)}]
     set pl [place $G(latp) l $XL $yb]
@@ -582,20 +560,17 @@ proc lds_sense::draw {P BLX} {
     }
     rect metal1 [expr {$c - 0.08}] [sy $pl 0] [expr {$c + 0.08}] [sy $pl 2]
 
-    # Tie the upper n-well, VA from below
-    set yV [expr {[sy $pl 2] + 0.6}]
-    rect metal1 0.54 [sy $pl 2] 0.76 $yV
-    tie_row $P nsd nsc [expr {$yV - 0.15}] 0.24
+    # Stack the isolation quad, A B B A
+    # Its lower dummy takes Va from the link and hands it to the pull-ups below.
+    set XI 0.8
+    set db [place $G(isodum) l $XI [expr {[dict get $pl y1] + 0.3}]]
+    set yV [sy $db 0]
+    rect metal1 0 [expr {[sy $db 0] - 0.13}] [dict get $db xs0] [expr {[sy $db 1] + 0.13}]
+    rect metal1 0.54 [sy $pl 2] 0.76 [sy $db 0]
     via1 $T1 $yV h v
     track $T1 [expr {$vaLink - 0.15}] [expr {$yV + 0.15}]
-
-    # Stack the isolation quad, A B B A
-    set XI 0.8
-    set db [place $G(isodum) l $XI [expr {$yV + 0.5}]]
-    rect metal1 [expr {[dict get $db pc] - 0.08}] [expr {$yV - 0.11}] [dict get $db xs0] [expr {[sy $db 1] + 0.13}]
     set ypc [expr {[dict get $db y1] + 0.35}]
-    set ybl2 [expr {$ypc + 0.62}]
-    set yb [expr {$ybl2 + 0.2}]
+    set yb [expr {$ypc + 0.33}]
     set iso {}
     foreach n {a2 b2 b1 a1} {
         set d [place $G(iso) l $XI $yb]
@@ -615,8 +590,8 @@ proc lds_sense::draw {P BLX} {
     patch poly $xpc $ypc 0.15 0.15
     patch polycont $xpc $ypc 0.08 0.08
     patch metal1 $xpc $ypc 0.15 0.17
-    lane $ypc [expr {$xpc - 0.15}] [expr {$T5 + 0.15}]
-    via1 $T5 $ypc h v
+    lane $ypc [expr {$xpc - 0.15}] [expr {$T6 + 0.15}]
+    via1 $T6 $ypc h v
 
     # Drop the sense nodes and BLB
     strip_via $a2 1 $T4
@@ -627,19 +602,12 @@ proc lds_sense::draw {P BLX} {
     strip_via $b2 1 $xblb
     strip_via $b1 0 $xblb
 
-    # Bring BL to x = BLX in the gaps
-    set xs0 [dict get $a2 xs0]
-    set xs1 [dict get $a2 xs1]
-    rect metal1 $xs0 [expr {$ybl2 - 0.11}] $xs1 [sy $a2 0]
-    lane $ybl2 [expr {$BLX - 0.15}] $xs1
-    via1 $BLX $ybl2 h v
-    set ybl1 [expr {[dict get $a1 y1] + 0.3}]
-    rect metal1 $xs0 [sy $a1 1] $xs1 [expr {$ybl1 + 0.11}]
-    lane $ybl1 [expr {$BLX - 0.15}] $xs1
-    via1 $BLX $ybl1 h v
+    # Bring BL straight out to the left over the gate bar
+    strip_via $a2 0 $BLX
+    strip_via $a1 1 $BLX
 
     # Place the top dummy and well ties
-    set dt [place $G(isodum) l $XI [expr {$ybl1 + 0.45}]]
+    set dt [place $G(isodum) l $XI [expr {[dict get $a1 y1] + 0.25}]]
     set yt [expr {[dict get $dt y1] + 0.3}]
     rect metal1 [expr {[dict get $dt pc] - 0.08}] [expr {[sy $dt 0] - 0.13}] [dict get $dt xs0] [expr {[sy $dt 1] + 0.13}]
     rect metal1 [dict get $dt xs0] [sy $dt 1] [dict get $dt xs1] [expr {$yt + 0.15}]
@@ -652,14 +620,14 @@ proc lds_sense::draw {P BLX} {
     rect nwell 0 $nwTop $P $height
 
     # Run SAE up to the quad
-    track $T5 [expr {$saeHigh - 0.15}] [expr {$ypc + 0.15}]
+    track $T6 [expr {$saeHigh - 0.15}] [expr {$ypc + 0.15}]
 
     # Run the sense tracks
-    track $T3 [expr {$yMove - 0.1}] [expr {[sy $b1 1] + 0.15}]
-    track $T4 [expr {$yMove - 0.1}] [expr {[sy $a1 0] + 0.15}]
+    track $T3 [expr {$ySenseb - 0.1}] [expr {[sy $b1 1] + 0.15}]
+    track $T4 [expr {$ySense - 0.15}] [expr {[sy $a1 0] + 0.15}]
 
     # Run the bitlines from the top edge
-    track $BLX [expr {$ybl2 - 0.15}] $height
+    track $BLX [expr {[sy $a2 0] - 0.15}] $height
     track $xblb [expr {[sy $b2 1] - 0.15}] $height
 
     # Pass D through
