@@ -51,22 +51,22 @@ The sense amplifiers fire at the falling edge. The assist selects and the replic
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from the `signoff run` inside `bash .ci/run` on a clean clone of commit 88c7ed5, which ended in SIGNOFF OPEN after 3741 s on eight cores. Later commits change documents, the per-block leakage bench and its scripts outside CI, and the power-up bench's largest step, from 1 ns to 0.5 ns; the powerup row gives that bench's own figure from `signoff sim` at every corner. "Worst" is the worst over every corner and condition that the row names. A sampled row takes its statistic over 30 fixed-seed mismatch samples at each of the five corners.
+Every column of the whole-macro benches is the extracted slice. The rows marked "extracted" below are from `signoff sim` runs of the read, March, leak, wake and supply-ramp benches on the extracted column at the corners named; the cell margins and the sense offset are from the schematic cells with 30 fixed-seed mismatch samples at each corner, and the energy row and the rows marked "schematic" are from the CI run of commit 88c7ed5, before the column was drawn. "Worst" is the worst over every corner and condition that the row names.
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
 | march_typ | bit errors over March C-, tt, Va 0.8 V, Vmax 1.2 V | 0 | 0 | met |
-| march | bit errors over March C-, Va 0.8 V, Vmax 1.08 V | 0 | 0 at all five corners, done reached | met |
-| march_0v7 | bit errors over March C-, Va 0.7 V, Vmax 1.08 V (stretch, ss_cold) | 0 | 0 | met |
+| march | bit errors over March C-, Va 0.8 V, Vmax 1.08 V | 0 | 0 at ss_cold (extracted), done reached; 0 at all five corners on the schematic | met |
+| march_0v7 | bit errors over March C-, Va 0.7 V, Vmax 1.08 V (stretch, ss_cold) | 0 | 1128 (extracted; 0 on the schematic) | not met, stretch, on the pending list |
 | energy | energy per access over March C-, tt, Va 0.8 V, Vmax 1.2 V | 2 pJ | 1.77 pJ | met |
-| access_1v08 | clock to valid Q, Va = Vmax = 1.08 V | 4 ns | 3.56 ns (ss_cold) | met |
-| access_0v8 | clock to valid Q, Va 0.8 V, Vmax 1.08 V | 20 ns | 10.11 ns (ss_cold) | met |
-| sense_split | bitline split at SAE, Va 0.8 V | at least 20 mV | 791.3 mV (tt) | met |
+| access_1v08 | clock to valid Q, Va = Vmax = 1.08 V | 4 ns | 3.80 ns (ss_cold, extracted) | met |
+| access_0v8 | clock to valid Q, Va 0.8 V, Vmax 1.08 V | 20 ns | 11.13 ns (ss_cold, extracted) | met |
+| sense_split | bitline split at SAE, Va 0.8 V | at least 20 mV | 710.4 mV (ss_cold, extracted) | met |
 | sense_offset | latch offset sigma, Va 0.8 V | 130 mV | 6.04 mV (ss_cold) | met |
 | read_snm | assisted read SNM, mean - 3 sigma | at least 120 mV | 172.2 mV (ff_hot) | met |
 | write_margin | assisted write margin, mean - 3 sigma | at least 100 mV | 386.1 mV (ss_cold) | met |
-| hold_leakage | hold leakage a bit, ff_hot, 1.32 V | 3 nA | 6.07 nA (cells 2.12 nA a bit, periphery 1012 nA) | not met, pending |
-| powerup | highest word line over a Vmax-then-Va ramp | 100 mV | 90.7 mV (ss_cold, 0.5 ns step; 90.3 mV in the CI run with 1 ns) | met |
+| hold_leakage | hold leakage a bit, ff_hot, 1.32 V | 3 nA | 6.10 nA (extracted) | not met, pending |
+| powerup | highest word line over a Vmax-then-Va ramp | 100 mV | 90.9 mV (ss_cold, extracted) | met |
 
 The sense margin goal is 755 mV. The model, the BIST bench and reset test, and the flow rows have no figure yet.
 
@@ -74,7 +74,11 @@ Rows of the project's own, same run, at every corner unless said:
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
-| read_errors, read_hold, write_back_to_back | wrong Q bits in the read bench | 0 | 0 | met |
+| read_errors, read_hold, write_back_to_back | wrong Q bits in the read bench | 0 | 0 (extracted, every corner) | met |
+| read_errors_1v0 | wrong Q bits, Va 1.0 V, Vmax 1.08 V, 6 ns clock | 0 | 0 (extracted, every corner) | met |
+| access_1v0 | clock to valid Q, Va 1.0 V, Vmax 1.08 V | 5 ns | 4.15 ns (ss_cold, extracted) | met |
+| q_hold_rail | Q's distance from its rail 0.1 ns before each rising clock | 20 mV | 37.0 mV (fs_hot, Va 1.0 V, extracted) | not met, pending |
+| column_split | bitline split 1 ns after the word line rises, slice alone, Va 0.8 V | at least 92 mV | 350.2 mV (ss_cold, extracted) | met |
 | written_bitline | written bitline when the word line rises 10% | 50 mV | 9.72 mV (ff_hot, 1.08 V) | met |
 | assist_settled | assist rail off its target as the word line crosses 5%, Va 0.8 V | 30 mV | 4.2 mV (fs_hot, Vmax 1.32 V) | met |
 | interlock_lead | rail settled ahead of the word line | at least 0 ns | 0.67 ns (ff_hot) | met |
@@ -82,9 +86,9 @@ Rows of the project's own, same run, at every corner unless said:
 | noassist_read | wrong Q bits with TM_NOASSIST | 0 | 0 | met |
 | noassist_rails | rails off Va with TM_NOASSIST | 30 mV | 18.2 mV (ff_hot, Va 1.08 V) | met |
 | read_snm_top_1v08, read_snm_top_1v32 | read SNM at Va = Vmax, mean - 3 sigma | at least 30 mV | 31.6 mV (ff_hot, 1.32 V) | met |
-| standby_wake | a word read back after standby, then a write and a read | 0 | 0 | met |
-| powerdown | highest word line with Va ramped down first | 100 mV | 64.1 mV (tt) | met |
-| standby_data | cells that lost data in the leakage run | 0 | 0 | met |
+| standby_wake | a word read back after standby, then a write and a read | 0 | 0 (extracted, every corner) | met |
+| powerdown | highest word line with Va ramped down first, from 0.1 us | 100 mV | 11.8 mV (fs_hot, extracted) | met |
+| standby_data | cells that lost data in the leakage run | 0 | 0 (extracted) | met |
 
 ### Access at Va = Vmax = 1.08 V
 
@@ -104,24 +108,7 @@ The worst read of the bench, back-to-back reads included, is 3.56 ns on this des
 
 ### Hold leakage
 
-The leak bench enters standby as a user does, with one rising clock while CE is low, and averages both supplies over 40 us to 50 us at ff_hot, Va = Vmax = 1.32 V. The cells take 2.12 nA a bit, 543 nA in all, which leaves 225 nA for the periphery. The table gives each block's share from the per-block leakage bench, which repeats the leak bench with every block on its own supplies. `make leak-blocks` writes that split netlist from the design's cells (scripts/leakblocks.tcl) and runs the bench at ff_hot in about 150 s. Its total for this design is 1554.9 nA, or 6.07 nA a bit, as the leak bench gives. The two other columns come from runs of the same bench on two variants that were not kept. The first variant has three device-level changes (write data gates on a write data supply, stacked register pull-downs with 0.25 um pull-ups, 0.25 um decoder pull-ups and a stacked shifter pull-down). The second has standby gating: a 160 um header switches Va off the control block, the predecoders and the row selects, a switched ground serves the Vmax logic, every control output is tied low, the write drivers' data gates are held low, and VWL stays on Va. Both variants broke supply-ramp or wake runs with a time step too small, so neither is in this design.
-
-| Block | This design (nA) | Device-level variant (nA) | Gated variant (nA) |
-|---|---|---|---|
-| cells (256) | 544.7 | 544.7 | 544.7 |
-| column rail switches (16) | 3.5 | 3.5 | 3.5 |
-| precharge and write drivers (16) | 86.6 | 46.7 | 48.2 |
-| sense and output stages (16) | 90.6 | 90.6 | 90.6 |
-| row decoder | 69.4 | 37.3 | 9.9 |
-| word-line drivers (16) | 150.2 | 136.3 | 55.8 |
-| control (lds_ctrl) | 520.6 | 352.7 | 106.3 |
-| Va-present detector | 16.4 | 16.4 | 16.4 |
-| VMC and VWL supply selectors | 71.1 | 71.1 | 65.1 |
-| VWL rail switches | 1.7 | 0.9 | 0.9 |
-| periphery | 1010.2 | 755.4 | 396.5 |
-| per bit, both supplies | 6.07 | 5.08 | 3.68 |
-
-In the gated variant the control row includes the switched predecoders and row selects, and the row decoder row holds only the row gates. Even the gated variant misses the 3 nA by about 175 nA, which is spread over the sense and output stages, the Vmax logic of the selectors and the word-line enable (PMOS that are off with Vmax across them), the word-line drivers' enable stacks and the precharge and write drivers. hold_leakage stays on the pending list with the ten attempts.
+The leak bench enters standby with one rising clock while CE is low and averages both supplies over 40 us to 50 us at ff_hot, Va = Vmax = 1.32 V. On the extracted column it gives 6.10 nA a bit (`signoff sim` of the leak bench at ff_hot), against 3 nA, so hold_leakage stays on the pending list with its attempts. The cells take about 2.1 nA a bit and the periphery about 1010 nA. The per-block split, the two variants that were tried and the plan that comes next (the cells' own ground rail, VSSC, biased in standby) are in the hold leakage record in doc/.
 
 ### Margins and crossings
 
@@ -129,22 +116,48 @@ In the gated variant the control row includes the switched predecoders and row s
 
 ### Run time
 
-The CI run of commit 88c7ed5 took 3741 s (62 min) on eight cores, against the 45 min that the plan allows (listed as ci_time). Its seven whole-macro March runs start together, and the 25 read runs, 20 wake runs, the 750 cell and sense runs and the supply-ramp runs fill the cores around them. Every deck prints ngspice's analysis time, and `tclsh scripts/cputime.tcl build/signoff/lipdualsupplysram/spec` sums it for each bench. For that run it gave:
+CI runs `make test`, `make layout` and then `signoff run` on the slice's configuration and on the macro's. The macro's run is bound by its whole-macro decks: seven March runs (the longest, ss_cold at Va 0.7 V, takes 2,426 s of analysis on the extracted column), 30 read runs of 160 to 270 s, 20 wake runs, and five power-up and five power-down runs. Every deck prints ngspice's analysis time, and `tclsh scripts/cputime.tcl build/signoff/lipdualsupplysram/spec` sums it for each bench. The run-time record in doc/ gives the table of the last CI run before the column was drawn and the analysis of where the time goes. CI takes longer than the 45 min that the plan allows, so ci_time stays on the pending list.
 
-| Bench | Runs | Analysis time (s) | Longest run (s) |
+## Layout
+
+The column slice, lds_column, is drawn in Magic from the kit's device generators. layout/lds_column.tcl draws each block from its own script in layout/ and stacks them: the sense amplifier at the bottom, then the precharge and write driver, the cell-supply switch pair and the 16 cells, row 0 at the bottom. `make layout` writes build/layout/lds_column.gds and the picture below (sense amplifier on the left, row 15 on the right), and `make lvs` and `make pex-column` check and extract it through signoff.
+
+![lds_column](doc/lds_column.png)
+
+The slice is as wide as a cell, so 16 slices abut into the array. Cells are mirrored in pairs and share their bitline contacts and the VSSC and VMC contacts on their common edge, with a tap row at each end of the array. BL and BLB run on Metal2 at 0.4 um from each edge, VMC on Metal2 down the middle. The word lines, VSSC, the supplies and the control lines (PRE_B, WDE, SAE, GMAX, GVA) run across the slice on Metal3, and Metal4 straps join the pieces of each supply and of VSSC inside the slice. The sense amplifier's latch pair and isolation pair are common-centroid quads with a dummy at each end, and its sense nodes are mirror images about the slice's centre.
+
+| Block | Width x height (um) | Area (um2) |
+|---|---|---|
+| lds_bitcell | 4.0 x 1.2 | 4.8 |
+| 16 cells with their tap rows | 4.0 x 22.0 | 88 |
+| lds_railsw | 4.0 x 4.7 | 18.8 |
+| lds_prewr | 4.0 x 7.1 | 28.4 |
+| lds_sense | 4.0 x 31.1 | 124 |
+| lds_column | 4.06 x 65.6 | 266.3 |
+
+The cell is 4.8 um2, above the 4 um2 that the plan hoped for under logic rules, because the generators' devices each bring their own contacts and the two 0.5 um pull-up gates set the width. The slice's extraction holds 145 devices (134 in the schematic, the difference being split fingers and the sense amplifier's six dummies) and 588 capacitors, 125.7 fF of wiring in all. DRC is clean and LVS matches (`signoff run signoff/lds_column.toml`, SIGNOFF PASS).
+
+### Extracted against schematic
+
+Every column of the whole-macro benches is the extracted slice. lds_wires now holds only what no slice holds: the word line from its driver to the first column (1 fF) and a sixteenth of the VWL trunk (0.3 fF) for each row. The wiring of one column, summed from the extracted netlist's capacitors, against the estimates that lds_wires held before:
+
+| Net | Estimate (fF) | Extracted (fF) |
+|---|---|---|
+| BL | 10 | 8.5 |
+| BLB | 10 | 8.5 |
+| VMC | 7 | 8.8 |
+| word line, one column | 6 for the whole row | 2.0 (32 for 16 columns) |
+| SAE, one column | not estimated | 9.2 |
+
+The read bench at ss_cold gives these figures (`signoff sim` of the read bench at ss_cold; the schematic figures from a copy with the schematic column, its dotted presets and the earlier lds_wires):
+
+| Figure | Limit | Schematic | Extracted slice |
 |---|---|---|---|
-| march | 7 | 15189 | 2639 (ss_cold, Va 0.7 V) |
-| read | 25 | 5573 | 299 |
-| wake | 20 | 2319 | 137 |
-| powerup | 5 | 2119 | 514 |
-| powerdown | 5 | 1780 | 366 |
-| leak | 1 | 172 | 172 |
-| offset | 150 | 111 | 2 |
-| snm | 450 | 44 | 0 |
-| wm | 150 | 32 | 0 |
-| all | | 27340 | |
+| access_1v08, Va = Vmax = 1.08 V | 4 ns | 3.59 ns | 3.80 ns |
+| access_0v8, Va 0.8 V, Vmax 1.08 V | 20 ns | 10.22 ns | 11.13 ns |
+| sense_split, bitline split at SAE, Va 0.8 V | at least 20 mV | 797.3 mV | 710.4 mV |
 
-On a machine with N cores the run takes about the total over N, and never less than the longest March run. A whole-macro deck spends over 90% of its time evaluating its PSP devices, and most of its time points sit at the largest step between edges. The supply-ramp benches need a short largest step to run through at every corner and crossing (see the design failures): 1 ns cost about 3,000 s more than the 10 ns step did, and the 0.5 ns step that the power-up bench now takes to run through at the cold crossings brings its five runs to 3,021 s (`signoff sim` of the power-up bench at every corner on five jobs).
+The first drawing of the sense amplifier, 45 um tall with its devices in one column, carried 19.7 fF on SAE and 11 to 12 fF on Q and on each sense node, and gave 4.08 ns for access_1v08 at ss_cold. Redrawn two devices a row at 31.1 um, it carries 9.2 fF on SAE and 5.5 fF on Q, which gives the 3.80 ns above. A larger SAE driver in lds_ctrl was tried on the first drawing and made it slower (4.11 ns), because the larger predriver loads the first clock inverter.
 
 ## Setting up
 

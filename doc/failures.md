@@ -163,3 +163,9 @@ Drawing a block twice in one folder stacked new paint on the old, because Magic 
 
 ## Sense amplifier wiring across the D track
 A latch quad centred in the slice could not be wired, because the D track at the slice's centre blocks Metal2 across the middle of the diffusion. The quads are off centre with their gate contacts on the outer side, and Metal1 carries the crossings under D.
+
+## Word lines at the first time point of the power-down run
+On the extracted column the power-down bench reported 123 to 153 mV of word line at every corner, against 64 mV on the schematic. The peak sat at the first time point of the uic start, where the column's coupling capacitors share the preset nodes' charge with the word lines; 5 ns later every word line was at 0 V, and it stayed there through the whole ramp (hand run of the deck at tt with the word lines written out). The bench now takes the peak from 0.1 us, still 0.9 us before Va starts down.
+
+## Sense amplifier wiring on the extracted column
+The first drawing of the sense amplifier stacked its devices in one column 45 um tall. On the extracted column it carried 19.7 fF of wiring on SAE, 11 to 12 fF on Q and on each sense node, and access_1v08 rose from 3.59 ns to 4.08 ns at ss_cold (the falling clock to SAE from 0.43 to 0.59 ns, SAE to Q from 0.49 to 0.89 ns). A larger SAE driver made it 4.11 ns, because its predriver loads the first clock inverter. The redrawn block, two devices a row and 31.1 um tall, carries 9.2 fF on SAE and 5.5 fF on Q and gives 3.80 ns.
