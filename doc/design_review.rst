@@ -345,15 +345,18 @@ specification's own.
      - The 6 ns clock reaches down to Va 1.0 V, where no row read; at ss_cold, Va 1.0 V
        the sense pulse ended at the next rising clock.
      - medium
-     - The read bench also runs at Va 1.0 V, Vmax 1.08 V. The sense pulse now lasts six
-       stages of the delay chain instead of eight.
+     - The read bench also runs at Va 1.0 V, Vmax 1.08 V. A sense pulse of six delay-chain
+       stages instead of eight was tried and dropped, because on the extracted column it left
+       Q short of its rail at Va 0.8 V.
      - Project rows ``read_errors_1v0`` and ``access_1v0`` at every corner.
    * - DR-29
      - Q was held between reads only by a long, weak keeper, so the end of the sense pulse
        left a held 1 above Va and a held 0 below ground at the next rising clock.
      - low
      - A clocked keeper strong enough to restore Q within the low phase (1.0/0.2 um
-       pull-up pair, 0.6 um pull-down stack) and the shorter sense pulse of DR-28.
+       pull-up pair, 0.6 um pull-down stack) and a compact sense amplifier layout. Not
+       enough at fs_hot, Va 1.0 V (37.0 mV), where the sense pulse still ends just before
+       the next rising clock; the row is on the pending list with its attempts.
      - Project row ``q_hold_rail``: Q's distance from its rail 0.1 ns before each rising
        clock, at most 20 mV, at every corner.
 

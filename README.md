@@ -51,44 +51,45 @@ The sense amplifiers fire at the falling edge. The assist selects and the replic
 
 ## Results
 
-Every column of the whole-macro benches is the extracted slice. The rows marked "extracted" below are from `signoff sim` runs of the read, March, leak, wake and supply-ramp benches on the extracted column at the corners named; the cell margins and the sense offset are from the schematic cells with 30 fixed-seed mismatch samples at each corner, and the energy row and the rows marked "schematic" are from the CI run of commit 88c7ed5, before the column was drawn. "Worst" is the worst over every corner and condition that the row names.
+The figures below are from the `signoff run` inside `bash .ci/run` on a clean clone of commit 9e164c3, which ended with SIGNOFF PASS for the slice's configuration and SIGNOFF OPEN for the macro's, after 3745 s on eight cores. Every column of the whole-macro benches (read, March, wake, leak, power-up and power-down) is the extracted slice, so the rows marked "extracted" judge the whole macro with its columns drawn and the rest of its blocks from their schematics. signoff's own table marks every row of the macro's configuration "on the schematic"; the pending list records why that label is wrong for the extracted column. The cell margins and the sense offset are from the schematic cells with 30 fixed-seed mismatch samples at each of the five corners. "Worst" is the worst over every corner and condition that the row names.
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
-| march_typ | bit errors over March C-, tt, Va 0.8 V, Vmax 1.2 V | 0 | 0 | met |
-| march | bit errors over March C-, Va 0.8 V, Vmax 1.08 V | 0 | 0 at ss_cold (extracted), done reached; 0 at all five corners on the schematic | met |
+| march_typ | bit errors over March C-, tt, Va 0.8 V, Vmax 1.2 V | 0 | 0 (extracted) | met |
+| march | bit errors over March C-, Va 0.8 V, Vmax 1.08 V | 0 | 0 at all five corners (extracted), done reached | met |
 | march_0v7 | bit errors over March C-, Va 0.7 V, Vmax 1.08 V (stretch, ss_cold) | 0 | 1128 (extracted; 0 on the schematic) | not met, stretch, on the pending list |
-| energy | energy per access over March C-, tt, Va 0.8 V, Vmax 1.2 V | 2 pJ | 1.77 pJ | met |
+| energy | energy per access over March C-, tt, Va 0.8 V, Vmax 1.2 V | 2 pJ | 1.97 pJ (extracted; 1.77 pJ on the schematic) | met |
 | access_1v08 | clock to valid Q, Va = Vmax = 1.08 V | 4 ns | 3.80 ns (ss_cold, extracted) | met |
 | access_0v8 | clock to valid Q, Va 0.8 V, Vmax 1.08 V | 20 ns | 11.13 ns (ss_cold, extracted) | met |
 | sense_split | bitline split at SAE, Va 0.8 V | at least 20 mV | 710.4 mV (ss_cold, extracted) | met |
-| sense_offset | latch offset sigma, Va 0.8 V | 130 mV | 6.04 mV (ss_cold) | met |
-| read_snm | assisted read SNM, mean - 3 sigma | at least 120 mV | 172.2 mV (ff_hot) | met |
-| write_margin | assisted write margin, mean - 3 sigma | at least 100 mV | 386.1 mV (ss_cold) | met |
+| sense_offset | latch offset sigma, Va 0.8 V | 130 mV | 6.06 mV (ss_cold, schematic) | met |
+| read_snm | assisted read SNM, mean - 3 sigma | at least 120 mV | 172.2 mV (ff_hot, schematic) | met |
+| write_margin | assisted write margin, mean - 3 sigma | at least 100 mV | 386.1 mV (ss_cold, schematic) | met |
 | hold_leakage | hold leakage a bit, ff_hot, 1.32 V | 3 nA | 6.10 nA (extracted) | not met, pending |
 | powerup | highest word line over a Vmax-then-Va ramp | 100 mV | 90.9 mV (ss_cold, extracted) | met |
 
-The sense margin goal is 755 mV. The model, the BIST bench and reset test, and the flow rows have no figure yet.
+The sense margin goal, the split less six offset sigmas, is 674.1 mV (755 mV on the schematic column). The model, the BIST bench and reset test, and the flow rows have no figure yet.
 
 Rows of the project's own, same run, at every corner unless said:
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
-| read_errors, read_hold, write_back_to_back | wrong Q bits in the read bench | 0 | 0 (extracted, every corner) | met |
-| read_errors_1v0 | wrong Q bits, Va 1.0 V, Vmax 1.08 V, 6 ns clock | 0 | 0 (extracted, every corner) | met |
+| read_errors, read_hold, write_back_to_back | wrong Q bits in the read bench | 0 | 0 (extracted) | met |
+| read_errors_1v0 | wrong Q bits, Va 1.0 V, Vmax 1.08 V, 6 ns clock | 0 | 0 (extracted) | met |
 | access_1v0 | clock to valid Q, Va 1.0 V, Vmax 1.08 V | 5 ns | 4.15 ns (ss_cold, extracted) | met |
 | q_hold_rail | Q's distance from its rail 0.1 ns before each rising clock | 20 mV | 37.0 mV (fs_hot, Va 1.0 V, extracted) | not met, pending |
-| column_split | bitline split 1 ns after the word line rises, slice alone, Va 0.8 V | at least 92 mV | 350.2 mV (ss_cold, extracted) | met |
-| written_bitline | written bitline when the word line rises 10% | 50 mV | 9.72 mV (ff_hot, 1.08 V) | met |
-| assist_settled | assist rail off its target as the word line crosses 5%, Va 0.8 V | 30 mV | 4.2 mV (fs_hot, Vmax 1.32 V) | met |
-| interlock_lead | rail settled ahead of the word line | at least 0 ns | 0.67 ns (ff_hot) | met |
-| write_pulse_1v08, write_pulse_1v32 | write word line above 90% of its target | at least 0.5 ns | 0.80 ns (ff_hot, 1.08 V) | met |
-| noassist_read | wrong Q bits with TM_NOASSIST | 0 | 0 | met |
-| noassist_rails | rails off Va with TM_NOASSIST | 30 mV | 18.2 mV (ff_hot, Va 1.08 V) | met |
-| read_snm_top_1v08, read_snm_top_1v32 | read SNM at Va = Vmax, mean - 3 sigma | at least 30 mV | 31.6 mV (ff_hot, 1.32 V) | met |
-| standby_wake | a word read back after standby, then a write and a read | 0 | 0 (extracted, every corner) | met |
+| written_bitline | written bitline when the word line rises 10% | 50 mV | 13.4 mV (ff_hot, 1.08 V, extracted) | met |
+| assist_settled | assist rail off its target as the word line crosses 5%, Va 0.8 V | 30 mV | 5.5 mV (ff_hot, Vmax 1.32 V, extracted) | met |
+| interlock_lead | rail settled ahead of the word line | at least 0 ns | 0.69 ns (ff_hot, extracted) | met |
+| write_pulse_1v08, write_pulse_1v32 | write word line above 90% of its target | at least 0.5 ns | 0.65 ns (ff_hot, 1.08 V, extracted) | met |
+| noassist_read | wrong Q bits with TM_NOASSIST | 0 | 0 (extracted) | met |
+| noassist_rails | rails off Va with TM_NOASSIST | 30 mV | 21.1 mV (ff_hot, Va 1.08 V, extracted) | met |
+| read_snm_top_1v08, read_snm_top_1v32 | read SNM at Va = Vmax, mean - 3 sigma | at least 30 mV | 31.6 mV (ff_hot, 1.32 V, schematic) | met |
+| standby_wake | a word read back after standby, then a write and a read | 0 | 0 (extracted) | met |
 | powerdown | highest word line with Va ramped down first, from 0.1 us | 100 mV | 11.8 mV (fs_hot, extracted) | met |
 | standby_data | cells that lost data in the leakage run | 0 | 0 (extracted) | met |
+
+The slice's own configuration, signoff/lds_column.toml, has one row on the slice alone: column_split, the bitline split 1 ns after the word line crosses half Va with row 15 read and the other cells holding the opposite data, at least 92 mV (six sigmas of the 12 mV offset budget and 20 mV). It gives 307.1 mV at ss_cold, and the slice's DRC, LVS and extraction pass.
 
 ### Access at Va = Vmax = 1.08 V
 
@@ -104,7 +105,7 @@ The read access is the clock's high time, the falling clock to SAE and SAE to Q.
 | SAE to Q at half Va | 0.49 ns |
 | clock to Q | 3.53 ns |
 
-The worst read of the bench, back-to-back reads included, is 3.56 ns on this design (CI run of commit 88c7ed5, ss_cold). A write's word line rises at the same time and stays up past the falling clock until the replica cell is written, and falls through half its swing 3.86 ns after the clock at that corner.
+The worst read of the bench, back-to-back reads included, was 3.56 ns on the schematic column (CI run of commit 88c7ed5, ss_cold) and is 3.80 ns on the extracted column (`signoff sim` of the read bench at ss_cold). The extracted wiring of SAE and Q adds most of the difference to the falling clock to SAE and to SAE to Q; the layout section gives the figures. A write's word line rises at the same time and stays up past the falling clock until the replica cell is written, and falls through half its swing 3.86 ns after the clock at that corner (schematic).
 
 ### Hold leakage
 
@@ -112,11 +113,26 @@ The leak bench enters standby with one rising clock while CE is low and averages
 
 ### Margins and crossings
 
-`make margins` runs the cell and sense benches with 300 fixed-seed samples at the two worst corners of each. The lowest mean - 3 sigma is 176.4 mV for the assisted read SNM (ff_hot, limit 120 mV), 35.0 mV for the read SNM at Va = Vmax = 1.32 V (ff_hot, limit 30 mV) and 391.1 mV for the write margin (ss_cold, limit 100 mV), and the largest offset sigma is 7.26 mV (ss_cold). The run took 1944 s of wall time and 5647 s of CPU time on three jobs. The margins record in doc/ gives every figure with its command. The crossings record in doc/ gives the bitcell, sense-amplifier, read and powerup benches at the corners and supplies that the specification's ranges allow beyond the locked corners. Every row is met there, the closest being the write pulse at Va = Vmax (0.74 ns at ss, -40 C, Va = Vmax = 1.32 V, against 0.5 ns) and the power-up word line (91.7 mV at ss_cold, Vmax 1.32 V, against 100 mV). With a 1 ns largest step the power-up run stopped with a time step too small at three crossings at -40 C, and with the 0.5 ns step that the bench now takes all nine power-up runs go through. `make crossings-macro` took 3268 s of wall time and 11,355 s of CPU time on four jobs, and the power-up reruns 4,790 s of CPU time.
+`make margins` runs the cell and sense benches with 300 fixed-seed samples at the two worst corners of each. The lowest mean - 3 sigma is 176.4 mV for the assisted read SNM (ff_hot, limit 120 mV), 35.0 mV for the read SNM at Va = Vmax = 1.32 V (ff_hot, limit 30 mV) and 391.1 mV for the write margin (ss_cold, limit 100 mV), and the largest offset sigma is 7.26 mV (ss_cold). The run took 1944 s of wall time and 5647 s of CPU time on three jobs. The margins record in doc/ gives every figure with its command. The crossings record in doc/ gives the bitcell, sense-amplifier, read and powerup benches at the corners and supplies that the specification's ranges allow beyond the locked corners. Every row is met there, the closest being the write pulse at Va = Vmax (0.74 ns at ss, -40 C, Va = Vmax = 1.32 V, against 0.5 ns) and the power-up word line (91.7 mV at ss_cold, Vmax 1.32 V, against 100 mV). With a 1 ns largest step the power-up run stopped with a time step too small at three crossings at -40 C, and with the 0.5 ns step that the bench now takes all nine power-up runs go through. `make crossings-macro` took 3268 s of wall time and 11,355 s of CPU time on four jobs, and the power-up reruns 4,790 s of CPU time. These crossing runs were made on the schematic column and have not been repeated on the extracted one.
 
 ### Run time
 
-CI runs `make test`, `make layout` and then `signoff run` on the slice's configuration and on the macro's. The macro's run is bound by its whole-macro decks: seven March runs (the longest, ss_cold at Va 0.7 V, takes 2,426 s of analysis on the extracted column), 30 read runs of 160 to 270 s, 20 wake runs, and five power-up and five power-down runs. Every deck prints ngspice's analysis time, and `tclsh scripts/cputime.tcl build/signoff/lipdualsupplysram/spec` sums it for each bench. The run-time record in doc/ gives the table of the last CI run before the column was drawn and the analysis of where the time goes. CI takes longer than the 45 min that the plan allows, so ci_time stays on the pending list.
+The CI run of commit 9e164c3 took 3745 s (62 min) on eight cores, against the 45 min that the plan allows (listed as ci_time). `make test` and `make layout` take about a minute and the slice's configuration about 15 s; the rest is the macro's configuration, whose decks took 27,738 s of ngspice analysis time (`tclsh scripts/cputime.tcl build/signoff/lipdualsupplysram/spec`):
+
+| Bench | Runs | Analysis time (s) | Longest run (s) |
+|---|---|---|---|
+| march | 7 | 14435 | 2347 (ss_cold, Va 0.7 V) |
+| read | 30 | 6453 | 272 |
+| powerup | 5 | 3089 | 630 |
+| wake | 20 | 2017 | 116 |
+| powerdown | 5 | 1483 | 313 |
+| leak | 1 | 128 | 128 |
+| offset | 150 | 78 | 1 |
+| snm | 450 | 34 | 0 |
+| wm | 150 | 22 | 0 |
+| all | | 27738 | |
+
+The extracted column holds 145 devices against 134 in the schematic. A read run on it at ss_cold takes 162 to 190 s against 159 to 165 s on the schematic column (`signoff sim`), and the March runs took no longer than in the CI run before the column was drawn. The run-time record in doc/ keeps the analysis of where the time goes.
 
 ## Layout
 
@@ -170,7 +186,7 @@ make sim-typ
 make test
 ```
 
-`make sim-typ` runs the whole macro through March C- at the typical corner. `make test` builds the BIST co-simulation library and runs the project's own tests. `bash .ci/run` does what CI does: it builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make sim-typ` runs the whole macro through March C- at the typical corner. `make test` builds the BIST co-simulation library and runs the project's own tests. `bash .ci/run` does what CI does: it builds everything, runs `make test` and `make layout`, runs `signoff run` on every configuration in `signoff/` (the slice's, signoff/lds_column.toml, and the macro's) and prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
