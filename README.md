@@ -31,7 +31,7 @@ lipdualsupplysram is a 256-bit (16 words of 16 bits) single-port SRAM hard macro
 | WE | in | 1 writes D, 0 reads into Q. Registered at the rising edge. |
 | A[3:0] | in | Word address, registered at the rising edge. |
 | D[15:0] | in | Write data, registered at the rising edge. |
-| Q[15:0] | out | Read data. Q changes only on a read and holds through writes, idle cycles and standby. |
+| Q[15:0] | out | Read data. Q changes only on a read and holds through writes, idle cycles and standby. Each Q is specified with 20 fF of load; more load lengthens the read access. |
 | TM_NOASSIST | in | 1 keeps the cell supply and the word line at Va (test mode). Registered, and static during a test. |
 | VA, VMAX, VSS | supply | Variable supply (0.8 V to Vmax), fixed supply (1.08 V to 1.32 V), ground. Vmax comes up first and goes down last. |
 
@@ -51,7 +51,7 @@ The sense amplifiers fire at the falling edge. The assist selects and the replic
 
 ## Results
 
-The figures below are from the `signoff run` inside `bash .ci/run` on a clean clone of commit 9e164c3, which ended with SIGNOFF PASS for the slice's configuration and SIGNOFF OPEN for the macro's, after 3745 s on eight cores. Every column of the whole-macro benches (read, March, wake, leak, power-up and power-down) is the extracted slice, so the rows marked "extracted" judge the whole macro with its columns drawn and the rest of its blocks from their schematics. signoff's own table marks every row of the macro's configuration "on the schematic"; the pending list records why that label is wrong for the extracted column. The cell margins and the sense offset are from the schematic cells with 30 fixed-seed mismatch samples at each of the five corners. "Worst" is the worst over every corner and condition that the row names.
+The figures below are from the `signoff run` inside `bash .ci/run` on a clean clone of commit 9e164c3, which ended with SIGNOFF PASS for the slice's configuration and SIGNOFF OPEN for the macro's, after 3745 s on eight cores. Every column of the whole-macro benches (read, March, wake, leak, power-up and power-down) is the extracted slice, so the rows marked "extracted" judge the whole macro with its columns drawn and the rest of its blocks from their schematics. signoff's own table marks every row of the macro's configuration "on the schematic"; the pending list records why that label is wrong for the extracted column. The cell margins and the sense offset are from the schematic cells with 30 fixed-seed mismatch samples at each of the five corners. "Worst" is the worst over every corner and condition that the row names. Access figures are with 20 fF on each Q.
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
